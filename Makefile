@@ -1,0 +1,33 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := lna trim_dac mixer ota bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists test receiver signoff lock clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+receiver: netlists
+	signoff sim signoff/tuprx.toml receiver --corner tt
+
+signoff: netlists
+	signoff run signoff/tuprx.toml
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
