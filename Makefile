@@ -3,7 +3,7 @@ LEAVES := lna trim_dac mixer ota bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test receiver signoff lock clean
+.PHONY: all netlists test receiver signoff clean
 
 all: netlists
 
@@ -25,9 +25,6 @@ receiver: netlists
 
 signoff: netlists
 	signoff run signoff/tuprx.toml
-
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build
