@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, with hand analysis and no simulation. A second reading of the plan added the trim-range case at the end of the table. Each case below is settled in the circuits or the benches, and the last column names the bench and figure that shows it in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - The mixer and TIA float between o1 and o2, so balancing the two stages' currents does not cancel the CG noise. With the plan's sizes NF fell steadily with code and the trim would sit at code 31.
+     - serious
+     - Cancel at gm2 (Rs || Rsink) = r3 / r4, sized with the floating load. DAC range centred on the NF minimum.
+     - trim bench: ``code``, ``nf_best_db``, ``nf_code0_db``, ``nf_code31_db`` at every corner and in the mismatch run
+   * - A MOS current sink under the CG source adds 0.45 to 0.9 to F, which puts NF at ss_hot over 5.5 dB.
+     - serious
+     - A 250 ohm res_high_po sink, with Vb1 from a 1/20 replica of M1 over 20 times that resistance so the CG current still follows iref.
+     - lna bench: ``nf_db`` at ss_hot
+   * - M3 carries the whole CG current and leaves triode at ss_cold, 1.62 V, which collapses o1.
+     - serious
+     - Loads sized for a saturation current of at least 1.5 times their DC current at ss_cold, with saturated PMOS bleed sources carrying the rest.
+     - lna bench: ``m3_sat_margin``, ``m4_sat_margin`` at ss_cold
+   * - A large capacitor across the TIA inputs lowers the feedback factor, so the loop crosses where it has at most 45 degrees.
+     - serious
+     - Cx under 10 pF a side, Cf near 2.5 pF, Rf near 2.4 kohm, OTA near 600 MHz with its second pole above 1.2 GHz.
+     - tia_loop bench: ``pm_deg``, ``cm_pm_deg`` at every corner
+   * - Grounding iref in power-down keeps the SoC's 10 uA source running, five times the 2 uA row, and a bench source off vdd hides it.
+     - serious
+     - A series switch opens the iref path in power-down. The bench's iref source is a PMOS mirror output on the measured vdd.
+     - receiver bench: ``pd_current_ua`` at ff_hot
+   * - M2's gate settles through R1 C1 and the replica's 1/gm after the mirror slews a 10 uA line, which overruns 400 ns.
+     - moderate
+     - R1 under 4 kohm, mirror outputs fed from branches of at least 100 uA, budget in five time constants.
+     - receiver bench: ``wakeup_ns`` at ss_cold
+   * - o1, o2 and the switch side of Cdc float in power-down, so the charge on Cdc at wake-up is undefined.
+     - moderate
+     - o1 and o2 held at vdd by the loads and the switch side at ground, so Cdc moves by under 0.5 V.
+     - receiver bench: ``wakeup_ns`` at every corner
+   * - A 30 uA DAC into a 3 mA stage, and a diode replica at 0.6 V against M2 at 1.4 V, offset the mirror by 30 to 50%.
+     - moderate
+     - I_dac of 150 uA at a ratio of 20, replica drain held at o2's voltage, range 0.5 to 1.5 of nominal.
+     - trim bench at every corner and in the mismatch run
+   * - The low-gain corner is ff_hot, not ss_hot, and the budget left out Cin and the TIA input impedance.
+     - moderate
+     - Rf 2.4 kohm, a 600 MHz OTA, Cin booked, budget taken at ff_hot.
+     - receiver bench: ``gain_db`` at ff_hot
+   * - With Cin of 10 pF the match holds only for gm1 from 14 to 30 mS.
+     - moderate
+     - Cin of 25 to 30 pF.
+     - lna bench: ``s11_db`` at ff_cold and ss_hot
+   * - The plan's receiver run and faults on receiver rows overrun the CI time on two cores.
+     - moderate
+     - Receiver run of 1.0 us with en at 50 ns. Planted faults aim at the short benches.
+     - wall time of the whole CI run
+   * - With r3 = 450 ohm and r4 = 300 ohm the NF keeps falling to code 31 and beyond, so the range cannot hold the minimum within 19 mW and an end-code trim passes both trim rows unseen.
+     - serious
+     - r3, r4 and gm2 re-proportioned with the real load so the minimum lies inside the range. A project row holds the best code to 1..30 at every corner and sample.
+     - trim bench: ``code``, rows ``trim_code_inside`` and ``trim_code_inside_mismatch``
