@@ -51,8 +51,11 @@ def test_lna_figures(tmp_path, corner):
     inoise = math.sqrt(4 * K * 300.15 * 50 + source)
     write_table(tmp_path / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [2 / 3], [0.0]])
     write_table(tmp_path / "lna_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [inoise]])
+    receiver = math.sqrt(4 * K * 300.15 * 50 + 3 * source)
+    write_table(tmp_path / "rx_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [receiver]])
     figures = post.lna(str(tmp_path))
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2))
+    assert figures["rx_dsb_nf_db"] == pytest.approx(10 * math.log10(4))
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
 
 

@@ -55,11 +55,16 @@ def receiver(folder):
 def lna(folder):
     s11_path = os.path.join(folder, "s11.txt")
     noise_path = os.path.join(folder, "lna_noise.txt")
+    receiver_path = os.path.join(folder, "rx_noise.txt")
     port = single(read_table(s11_path), "v(rfin)", s11_path)
     noise = single(read_table(noise_path), "inoise_spectrum", noise_path)
+    # Estimate: the held-LO noise at the TIA inputs stands for the double-sideband figure.
+    receiver_noise = single(read_table(receiver_path), "inoise_spectrum", receiver_path)
+    temp = corner("TEMP")
     return {
         "s11_db": measure.s11_db(port),
-        "nf_db": measure.noise_figure_db(noise, SOURCE_OHMS, corner("TEMP")),
+        "nf_db": measure.noise_figure_db(noise, SOURCE_OHMS, temp),
+        "rx_dsb_nf_db": measure.noise_figure_db(receiver_noise, SOURCE_OHMS, temp),
     }
 
 

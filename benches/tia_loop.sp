@@ -1,0 +1,111 @@
+tuprx tia loop gain, differential and common mode, LO held
+.include $ROOT/spice/rf_core.spice
+.include $ROOT/spice/tia.spice
+
+.param trim_code=16
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vreference vdd_reference 0 {vdd}
+
+* IREF SOURCE
+* Reference branch on its own supply, mirrored onto the measured vdd.
+ireference reference_gate 0 10u
+xreference reference_gate reference_gate vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xiref iref reference_gate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
+* ANTENNA, NO TONE
+rsource rfin 0 50
+
+* LO HELD, lop high
+vlop lop_source 0 {vdd}
+vlon lon_source 0 0
+rlop lop_source lop 50
+rlon lon_source lon 50
+
+* ENABLE AND TRIM
+ven en_source 0 {vdd}
+ren en_source en 1k
+vtrim0 trim0 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vtrim3 trim3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+vtrim4 trim4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+
+* RECEIVER, TIA OPENED
+* As the macro top, with the ota and its feedback network as separate
+* instances so that the probes below can sit between them.
+xcore vdd 0 rfin lop lon inp inn trim0 trim1 trim2 trim3 trim4 ibcg idac_ref enable disable rf_core
+xbias vdd 0 iref en enable disable ibcg idac_ref iota vcm bias
+xota vdd 0 inp inn ifp ifn vcm iota cm_drive cm_control enable disable ota
+xfeedback inp inn feedbackp feedbackn 0 tia_feedback
+
+* ESTIMATED WIRE LOADS, as in the macro top
+cwire_inp inp 0 60f
+cwire_inn inn 0 60f
+cwire_ifp ifp 0 50f
+cwire_ifn ifn 0 50f
+cwire_ibcg ibcg 0 80f
+cwire_idac_ref idac_ref 0 80f
+cwire_iota iota 0 80f
+cwire_vcm vcm 0 80f
+cwire_enable enable 0 100f
+cwire_disable disable 0 100f
+
+* IF LOAD
+cloadp ifp 0 1p
+cloadn ifn 0 1p
+rload ifp ifn 20k
+
+* DIFFERENTIAL PROBE
+* Middlebrook double injection, driven antiphase: series voltage from the
+* ota outputs to the feedback network, then shunt current into the network.
+vprobep feedbackp ifp dc 0 ac 0
+vproben feedbackn ifn dc 0 ac 0 180
+iprobep 0 feedbackp dc 0 ac 0
+iproben 0 feedbackn dc 0 ac 0 180
+
+* COMMON-MODE PROBE
+* Same method between the CMFB output and the loads it controls.
+vprobecm cm_control cm_drive dc 0 ac 0
+iprobecm 0 cm_control dc 0 ac 0
+
+* The solver can also find the state with both outputs at vdd.
+.nodeset v(ifp)=0.45 v(ifn)=0.45 v(inp)=0.33 v(inn)=0.33
+
+.control
+option noacct
+set wr_singlescale
+set wr_vecnames
+* T = (Tv Ti - 1) / (Tv + Ti + 2); closed loop is A / (1 + T)
+* Tv = -v(driver side) / v(network side), Ti = i(into driver) / i(into network)
+alter @vprobep[acmag]=1
+alter @vproben[acmag]=1
+ac dec 20 1k 10G
+let tv = -(v(ifp) - v(ifn)) / (v(feedbackp) - v(feedbackn))
+alter @vprobep[acmag]=0
+alter @vproben[acmag]=0
+alter @iprobep[acmag]=1
+alter @iproben[acmag]=1
+ac dec 20 1k 10G
+let idriver = i(vprobep) - i(vproben)
+let ti = idriver / (2 - idriver)
+* Columns: frequency, then real and imaginary T under the name loop
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+wrdata loop_dm.txt loop
+alter @iprobep[acmag]=0
+alter @iproben[acmag]=0
+alter @vprobecm[acmag]=1
+ac dec 20 1k 10G
+let tv = -v(cm_drive) / v(cm_control)
+alter @vprobecm[acmag]=0
+alter @iprobecm[acmag]=1
+ac dec 20 1k 10G
+let idriver = i(vprobecm)
+let ti = idriver / (1 - idriver)
+let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+wrdata loop_cm.txt loop
+.endc
+.end

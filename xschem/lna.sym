@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 4 -80 0 -60 0 {}
+T {vdd} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 4 -80 20 -60 20 {}
+T {vss} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=rfin dir=in}
+L 4 -80 40 -60 40 {}
+T {rfin} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=o1 dir=out}
+L 4 60 0 80 0 {}
+T {o1} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=o2 dir=out}
+L 4 60 20 80 20 {}
+T {o2} 55 14 0 1 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=ibcg dir=inout}
+L 4 -80 60 -60 60 {}
+T {ibcg} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=idac dir=inout}
+L 4 -80 80 -60 80 {}
+T {idac} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=enable dir=in}
+L 4 -80 100 -60 100 {}
+T {enable} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=disable dir=in}
+L 4 -80 120 -60 120 {}
+T {disable} -55 114 0 0 0.15 0.15 {}
+T {@name} -60 -35 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.2 0.2 {}
