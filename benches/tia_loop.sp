@@ -1,20 +1,9 @@
 tuprx tia loop gain, differential and common mode, LO held
 .include $ROOT/spice/rf_core.spice
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/fixture.spice
 
 .param trim_code=16
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vreference vdd_reference 0 {vdd}
-
-* IREF SOURCE
-* Reference branch on its own supply, mirrored onto the measured vdd.
-ireference reference_gate 0 10u
-xreference reference_gate reference_gate vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xiref iref reference_gate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * ANTENNA, NO TONE
 rsource rfin 0 50
@@ -25,14 +14,9 @@ vlon lon_source 0 0
 rlop lop_source lop 50
 rlon lon_source lon 50
 
-* ENABLE AND TRIM
+* ENABLE
 ven en_source 0 {vdd}
 ren en_source en 1k
-vtrim0 trim0 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vtrim3 trim3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vtrim4 trim4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
 
 * RECEIVER, TIA OPENED
 * As the macro top, with the ota and its feedback network as separate
@@ -55,9 +39,6 @@ cwire_enable enable 0 100f
 cwire_disable disable 0 100f
 
 * IF LOAD
-cloadp ifp 0 1p
-cloadn ifn 0 1p
-rload ifp ifn 20k
 
 * DIFFERENTIAL PROBE
 * Middlebrook double injection, driven antiphase: series voltage from the

@@ -2,18 +2,9 @@ tuprx lna noise against trim code, LO held
 .include $ROOT/spice/rf_core.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/tuprx.spice
+.include $ROOT/benches/fixture.spice
 
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vreference vdd_reference 0 {vdd}
-
-* IREF SOURCE
-* Reference branch on its own supply, mirrored onto the measured vdd.
-ireference reference_gate 0 10u
-xreference reference_gate reference_gate vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xiref iref reference_gate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+.param trim_code=0
 
 * ANTENNA
 vsrc source 0 dc 0 ac 1
@@ -25,21 +16,12 @@ vlon lon_source 0 0
 rlop lop_source lop 50
 rlon lon_source lon 50
 
-* ENABLE AND TRIM
-* The trim sources start at code 0 and are altered in the loop below.
+* ENABLE
 ven en_source 0 {vdd}
 ren en_source en 1k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
 
-* MACRO AND IF LOAD
+* MACRO
 x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
-cloadp ifp 0 1p
-cloadn ifn 0 1p
-rload ifp ifn 20k
 
 .control
 option noacct
