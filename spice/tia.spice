@@ -9,10 +9,16 @@
 xr1 outp inn vss sky130_fd_pr__res_high_po W=1.41 L=9.2 mult=1 m=1
 xr2 outn inp vss sky130_fd_pr__res_high_po W=1.41 L=9.2 mult=1 m=1
 * cf 2.5 pf, two units a side: pole at 27 mhz
-xc1 outp inn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
-xc2 outp inn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
-xc3 outn inp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
-xc4 outn inp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
+xc1 cfp inn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
+xc2 cfp inn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
+xc3 cfn inp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
+xc4 cfn inp sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
+* cf series 530 ohm: OTA output noise off the mixer at 1 GHz
+* Without it Cf is 64 ohm at 1 GHz and the OTA output noise reaches o1 - o2
+* almost whole; with it that share falls about fourfold. At 10 MHz it is 8%
+* of Cf's reactance, and the OTA's larger Cc holds the margin.
+xr5 outp cfp vss sky130_fd_pr__res_high_po W=5.73 L=8 mult=1 m=1
+xr6 outn cfn vss sky130_fd_pr__res_high_po W=5.73 L=8 mult=1 m=1
 * rg 6.6 kohm: input common mode 0.33 v
 xr3 inp vss vss sky130_fd_pr__res_high_po W=1.41 L=27.4 mult=1 m=1
 xr4 inn vss vss sky130_fd_pr__res_high_po W=1.41 L=27.4 mult=1 m=1

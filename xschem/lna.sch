@@ -64,13 +64,13 @@ T {COMMON SOURCE} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l23 lab=s}
 C {lab_pin.sym} 0 630 0 1 {name=l24 lab=g2}
-T {10.9 pF, 21 x Cgg2} 40 580 0 0 0.2 0.2 {}
+T {10.9 pF, over 20 x Cgg2} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 250 600 0 0 {name=R1 W=1.41 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 570 0 1 {name=l25 lab=g2}
 C {lab_pin.sym} 250 630 0 1 {name=l26 lab=vb2}
 C {lab_pin.sym} 230 600 0 0 {name=l27 lab=vss}
 T {1.4 kohm, R1 C1 16 ns} 290 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M2 L=0.15 W=800 nf=160 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M2 L=0.15 W=700 nf=140 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l28 lab=o2}
 C {lab_pin.sym} 480 600 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 520 630 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l31 lab=vss}
-T {gm2 52 mS at 3 mA, wider loses S11} 560 580 0 0 0.2 0.2 {}
+T {gm2 near 70 mS at 4.2 mA; 800 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=60 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 770 630 0 1 {name=l34 lab=o2}
 C {lab_pin.sym} 770 600 0 1 {name=l35 lab=vdd}
 T {triode load, o2 above 1.1 V at code 31, ss_cold} 810 580 0 0 0.2 0.2 {}
 T {CS REPLICA} 0 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

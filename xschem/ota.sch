@@ -158,11 +158,11 @@ C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R4 W=5.73 L=10 model=res_high
 C {lab_pin.sym} 400 570 0 1 {name=l66 lab=x2}
 C {lab_pin.sym} 400 630 0 1 {name=l67 lab=z2}
 C {lab_pin.sym} 380 600 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l69 lab=z1}
 C {lab_pin.sym} 800 630 0 1 {name=l70 lab=outp}
-T {Cc 0.32 pF} 740 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+T {Cc 1.2 pF: crossover near 80 MHz, room for the Cf series resistor} 740 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l71 lab=z2}
 C {lab_pin.sym} 1200 630 0 1 {name=l72 lab=outn}
 T {COMMON-MODE FEEDBACK} 0 740 0 0 0.3 0.3 {}
