@@ -3,7 +3,7 @@ LEAVES := lna trim_dac mixer ota bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test receiver signoff clean
+.PHONY: all netlists test receiver signoff crossings clean
 
 all: netlists
 
@@ -28,3 +28,13 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI: each block's shortest bench once at the corner crossings that
+# the ranges allow. lna and trim hold the lna and trim_dac, tia_loop the
+# mixer and ota, receiver the bias.
+CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ss_hot_passives_low,ff_cold_passives_high,ff_hot_passives_high
+
+crossings: netlists
+	signoff sim benches/crossings.toml lna trim tia_loop receiver --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossings | tee build/crossings.log
