@@ -21,11 +21,11 @@ The plan was reviewed before design work by reading the specification, the plan 
      - lna bench: ``nf_db`` at ss_hot
    * - M3 carries the whole CG current and leaves triode at ss_cold, 1.62 V, which collapses o1.
      - serious
-     - Loads sized for a saturation current of at least 1.5 times their DC current at ss_cold, with saturated PMOS bleed sources carrying the rest.
+     - Loads sized wide enough for a saturation current of at least 1.5 times their DC current at ss_cold. Bleed sources were tried and dropped, because in the little headroom left they ran in weak inversion and added more noise than they saved.
      - lna bench: ``m3_sat_margin``, ``m4_sat_margin`` at ss_cold
    * - A large capacitor across the TIA inputs lowers the feedback factor, so the loop crosses where it has at most 45 degrees.
      - serious
-     - Cx under 10 pF a side, Cf near 2.5 pF, Rf near 2.4 kohm, OTA near 600 MHz with its second pole above 1.2 GHz.
+     - Cx under 10 pF a side (8.1 pF built), Cf 2.5 pF, Rf 2.4 kohm. A 530 ohm resistor in series with each Cf keeps the OTA's output noise off the LNA outputs at 1 GHz, and the Miller capacitors were raised to keep the margin.
      - tia_loop bench: ``pm_deg``, ``cm_pm_deg`` at every corner
    * - Grounding iref in power-down keeps the SoC's 10 uA source running, five times the 2 uA row, and a bench source off vdd hides it.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading the specification, the plan 
      - receiver bench: ``wakeup_ns`` at every corner
    * - A 30 uA DAC into a 3 mA stage, and a diode replica at 0.6 V against M2 at 1.4 V, offset the mirror by 30 to 50%.
      - moderate
-     - I_dac of 150 uA at a ratio of 20, replica drain held at o2's voltage, range 0.5 to 1.5 of nominal.
+     - A ratio of 20, replica drain held at o2's voltage, range 0.5 to 1.5 of nominal. I_dac is about 300 uA at code 16 rather than the plan's 150 uA, because the CS channel noise needed about 5 mA.
      - trim bench at every corner and in the mismatch run
    * - The low-gain corner is ff_hot, not ss_hot, and the budget left out Cin and the TIA input impedance.
      - moderate
@@ -57,5 +57,5 @@ The plan was reviewed before design work by reading the specification, the plan 
      - wall time of the whole CI run
    * - With r3 = 450 ohm and r4 = 300 ohm the NF keeps falling to code 31 and beyond, so the range cannot hold the minimum within 19 mW and an end-code trim passes both trim rows unseen.
      - serious
-     - r3, r4 and gm2 re-proportioned with the real load so the minimum lies inside the range. A project row holds the best code to 1..30 at every corner and sample.
+     - Open. At 1 GHz the mixer side grounds both LNA outputs, so cancelling is not the floating-load condition, and three recorded attempts at moving the minimum inside cost more NF than the hot corners allow. A project row holds the best code to 1..30 at every corner and sample, and stands on the pending list.
      - trim bench: ``code``, rows ``trim_code_inside`` and ``trim_code_inside_mismatch``

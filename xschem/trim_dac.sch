@@ -16,7 +16,7 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=idac}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=enable}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=disable}
 T {REFERENCE AND BASE} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=11 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=9 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=idac_ref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=idac_ref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {diode 11 units, 1.6 x the CS current of 18: for the noise row} 60 -20 0 0 0.2 0.2 {}
+T {diode 9 units, 2 x the CS current of 18: NF at ff hot, low supply} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=31 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=idac_ref}
 C {lab_pin.sym} 270 30 0 1 {name=l7 lab=idac}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=vdd}
-T {base 31 units, about 123 uA at the pin} 310 -20 0 0 0.2 0.2 {}
+T {base 31 units, about 150 uA at the pin} 310 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=gate0}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=idac}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
-T {2 units, about 8 uA at the pin} 60 280 0 0 0.2 0.2 {}
+T {2 units, about 10 uA at the pin} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=gate1}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=idac}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vdd}
-T {4 units, about 16 uA at the pin} 60 580 0 0 0.2 0.2 {}
+T {4 units, about 20 uA at the pin} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 600 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -235,7 +235,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l98 lab=gate2}
 C {lab_pin.sym} 20 930 0 1 {name=l99 lab=idac}
 C {lab_pin.sym} 20 900 0 1 {name=l100 lab=vdd}
-T {8 units, about 32 uA at the pin} 60 880 0 0 0.2 0.2 {}
+T {8 units, about 39 uA at the pin} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 900 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,7 +322,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l138 lab=gate3}
 C {lab_pin.sym} 20 1230 0 1 {name=l139 lab=idac}
 C {lab_pin.sym} 20 1200 0 1 {name=l140 lab=vdd}
-T {16 units, about 64 uA at the pin} 60 1180 0 0 0.2 0.2 {}
+T {16 units, about 78 uA at the pin} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1200 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -409,7 +409,7 @@ C {lab_pin.sym} 20 1470 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l178 lab=gate4}
 C {lab_pin.sym} 20 1530 0 1 {name=l179 lab=idac}
 C {lab_pin.sym} 20 1500 0 1 {name=l180 lab=vdd}
-T {32 units, about 127 uA at the pin} 60 1480 0 0 0.2 0.2 {}
+T {32 units, about 155 uA at the pin} 60 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1500 0 0 {name=M46 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,3 +11,7 @@ The margin is taken at code 16, while the trim can ask for 1.5 times that curren
 ## Fix
 
 M4 at 60 um. o2 stays above 1.2 V at code 31 at ss_cold and ss_hot, and the margin is 2.4 at ss_cold, code 16.
+
+## Later
+
+The CS current has since risen to about 5.1 mA at code 16, and M4 grew with it to 72 um. At code 31 o2 now sits near 1.0 V at ss_cold (0.93 V with the passives low), so the 1.2 V figure above no longer holds. The replica loop still closes there.
