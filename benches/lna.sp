@@ -33,9 +33,9 @@ x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 xsat3 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8
 + ad='int((8+1)/2)*32/8*0.29' as='int((8+2)/2)*32/8*0.29' pd='2*int((8+1)/2)*(32/8+0.29)' ps='2*int((8+2)/2)*(32/8+0.29)'
 + nrd='0.29/32' nrs='0.29/32' sa=0 sb=0 sd=0
-xsat4 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=72 nf=24
-+ ad='int((24+1)/2)*72/24*0.29' as='int((24+2)/2)*72/24*0.29' pd='2*int((24+1)/2)*(72/24+0.29)' ps='2*int((24+2)/2)*(72/24+0.29)'
-+ nrd='0.29/72' nrs='0.29/72' sa=0 sb=0 sd=0
+xsat4 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=67 nf=22
++ ad='int((22+1)/2)*67/22*0.29' as='int((22+2)/2)*67/22*0.29' pd='2*int((22+1)/2)*(67/22+0.29)' ps='2*int((22+2)/2)*(67/22+0.29)'
++ nrd='0.29/67' nrs='0.29/67' sa=0 sb=0 sd=0
 
 .control
 set wr_singlescale

@@ -57,5 +57,5 @@ The plan was reviewed before design work by reading the specification, the plan 
      - wall time of the whole CI run
    * - With r3 = 450 ohm and r4 = 300 ohm the NF keeps falling to code 31 and beyond, so the range cannot hold the minimum within 19 mW and an end-code trim passes both trim rows unseen.
      - serious
-     - Open. At 1 GHz the mixer side grounds both LNA outputs, so cancelling is not the floating-load condition, and three recorded attempts at moving the minimum inside cost more NF than the hot corners allow. A project row holds the best code to 1..30 at every corner and sample, and stands on the pending list.
+     - At 1 GHz the mixer side grounds both LNA outputs, so cancelling is not the floating-load condition. The CS current was raised to about 5.1 mA at code 16 and M4 narrowed to 67 um against M3 at 32 um, which puts the minimum at codes 13 to 27 at the corners and 23 to 29 in the mismatch run. Project rows hold the best code to 1..30 at every corner and sample.
      - trim bench: ``code``, rows ``trim_code_inside`` and ``trim_code_inside_mismatch``

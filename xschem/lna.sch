@@ -79,7 +79,7 @@ C {lab_pin.sym} 480 600 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 520 630 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l31 lab=vss}
 T {gm2 near 80 mS at 5.1 mA; 800 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=72 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=67 nf=22 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 770 570 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 730 600 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 770 630 0 1 {name=l34 lab=o2}
 C {lab_pin.sym} 770 600 0 1 {name=l35 lab=vdd}
-T {triode load, scaled with the CS current, o2 kept} 810 580 0 0 0.2 0.2 {}
+T {triode load; 67 um centres the trim minimum} 810 580 0 0 0.2 0.2 {}
 T {CS REPLICA} 0 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 1230 0 1 {name=l50 lab=y}
 C {lab_pin.sym} 20 1200 0 1 {name=l51 lab=vdd}
-T {one finger of M4, y follows o2} 60 1180 0 0 0.2 0.2 {}
+T {3 um, about one finger of M4, y follows o2} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1200 0 0 {name=M9 L=0.15 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

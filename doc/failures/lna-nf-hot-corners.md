@@ -31,4 +31,4 @@ On the whole macro the TIA inputs' noise voltage appears almost whole at o1 - o2
 
 ## Status
 
-Open. The hot corners miss the row by about 0.6 to 0.7 dB on the LNA alone.
+Settled on the schematic. A resistor in series with Cf took the OTA's noise off o1 and o2 (failure note on the OTA through Cf), and the CS current rose to about 5.1 mA at code 16 (failure note on the low-supply crossing). The whole sign-off run gives 5.31 dB at ff_hot, the worst corner, and the ff_hot_low_supply crossing gives 5.49 dB.

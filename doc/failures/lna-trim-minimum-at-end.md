@@ -44,4 +44,6 @@ A lower r4 moves the cancelling point up but adds its own noise faster than the 
 
 ## Status
 
-Open. Within 19 mW and this load we found no proportion of gm2, r3 and r4 that puts the minimum inside codes 1 to 30. The mixer side's common-mode impedance at the RF would have to rise well above r3 for the floating-load condition to hold.
+Settled on the schematic. Three recorded attempts (attempt notes for trim_code_inside) did not bring the minimum inside within the noise margin. The later changes did: the CS current at about 5.1 mA at code 16, M3 at 32 um and M4 at 67 um (attempt notes for trim_code_inside_mismatch). The best code by .noise is then 25 at tt, 15 at ss_cold, 26 at ss_hot, 13 at ff_cold and 27 at ff_hot, and 23 to 29 over the 10 mismatch samples at tt (whole sign-off run). The room is small: sample 8 sits at 29, and the same M4 leaves the NF at the ff_hot_low_supply crossing 0.008 dB under its limit.
+
+The floating-load condition still does not hold. The mixer side's common-mode impedance at the RF would have to rise well above r3 for it to.
