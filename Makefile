@@ -37,4 +37,4 @@ CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ss_hot_passives_low,ff_cold_
 
 crossings: netlists
 	signoff sim benches/crossings.toml lna trim tia_loop receiver --corner $(CROSSINGS) --samples 0 \
-	  --out build/signoff/crossings | tee build/crossings.log
+	  --out build/signoff/crossings
