@@ -31,8 +31,9 @@ def receiver(folder):
     time = column(table, "time", path)
     supply = -column(table, "i(vsupply)", path)
     rfin = column(table, "v(rfin)", path)
-    difference = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
-    common_mode = (column(table, "v(ifp)", path) + column(table, "v(ifn)", path)) / 2
+    ifp, ifn = column(table, "v(ifp)", path), column(table, "v(ifn)", path)
+    difference = ifp - ifn
+    common_mode = (ifp + ifn) / 2
     vdd = corner("VDD")
 
     edge = measure.crossing(time, column(table, "v(en)", path), vdd / 2, rising=True, after=EDGE_AFTER)

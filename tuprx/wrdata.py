@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 
@@ -62,8 +60,3 @@ def single(table, name, path=""):
         return complex(value)
     return float(value)
 
-
-def finite(value, what):
-    if not math.isfinite(abs(value)):
-        raise DataError(f"{what} is not finite")
-    return value
