@@ -29,6 +29,33 @@ def test_fit_sine_if_amplitude():
     assert measure.fit_sine(t, y, 10e6, 0.7e-6, 1.0e-6) == pytest.approx(40e-3, rel=0.01)
 
 
+def test_fit_sine_if_amplitude_under_lo_ripple():
+    # 20 % ripple at 990 MHz: a fit on a grid of 32 points an IF cycle reads 0.4 % high here.
+    t = ragged_time(1e-6, 10e-12)
+    y = 40e-3 * np.cos(2 * np.pi * 10e6 * t) + 8e-3 * np.sin(2 * np.pi * 990e6 * t + 1.5) + 0.45
+    assert measure.fit_sine(t, y, 10e6, 0.7e-6, 1.0e-6) == pytest.approx(40e-3, rel=0.002)
+
+
+def test_fit_sine_too_few_points_fails():
+    t = np.array([0.0, 0.5e-6, 1.0e-6])
+    with pytest.raises(DataError):
+        measure.fit_sine(t, np.ones(3), 10e6, 0.6e-6, 0.9e-6)
+
+
+def test_fit_sine_unequal_lengths_fail():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(DataError):
+        measure.fit_sine(t, np.zeros(1000), 10e6, 0.7e-6, 1.0e-6)
+
+
+def test_fit_sine_not_finite_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.sin(2 * np.pi * 10e6 * t)
+    y[800] = np.nan
+    with pytest.raises(DataError):
+        measure.fit_sine(t, y, 10e6, 0.7e-6, 1.0e-6)
+
+
 def test_fit_sine_window_outside_run_fails():
     t = np.linspace(0, 0.5e-6, 1000)
     with pytest.raises(DataError):

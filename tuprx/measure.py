@@ -22,17 +22,30 @@ def _window(t, start, stop):
     return t
 
 
-def fit_sine(t, y, frequency, start, stop, points_per_cycle=32):
-    """Amplitude of the component at frequency, by least squares over start..stop."""
+def fit_sine(t, y, frequency, start, stop):
+    """Amplitude of the component at frequency, by least squares over start..stop.
+
+    On the simulator's own time points with trapezoid weights, so that LO ripple
+    averages out as in an integral instead of folding onto a grid."""
     t = _window(t, start, stop)
+    y = np.asarray(y, dtype=float)
+    if y.shape != t.shape:
+        raise DataError(f"{y.size} values for {t.size} time points")
     if frequency <= 0:
         raise DataError("frequency must be positive")
-    count = int(math.ceil((stop - start) * frequency * points_per_cycle)) + 1
-    grid = np.linspace(start, stop, count)
-    samples = np.interp(grid, t, np.asarray(y, dtype=float))
-    phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid)])
-    (cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    inside = (t > start) & (t < stop)
+    time = np.concatenate([[start], t[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    if not np.all(np.isfinite(samples)):
+        raise DataError(f"a value in {start}..{stop} is not finite")
+    steps = np.diff(time)
+    weights = np.concatenate([steps, [0.0]]) / 2 + np.concatenate([[0.0], steps]) / 2
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    root = np.sqrt(weights)
+    (cosine, sine, _), _, rank, _ = np.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
+    if rank < 3:
+        raise DataError(f"window {start}..{stop} holds too few time points for a sine fit")
     return math.hypot(cosine, sine)
 
 
