@@ -30,12 +30,12 @@ x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 * Copies of M3 and M4 with the gate at ground and the drain at ground, so
 * Idsat is taken at Vsd = vdd on a supply that is not measured. The control
 * block stops if their sizes differ from the devices in the lna.
-xsat3 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8
-+ ad='int((8+1)/2)*32/8*0.29' as='int((8+2)/2)*32/8*0.29' pd='2*int((8+1)/2)*(32/8+0.29)' ps='2*int((8+2)/2)*(32/8+0.29)'
-+ nrd='0.29/32' nrs='0.29/32' sa=0 sb=0 sd=0
-xsat4 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=67 nf=22
-+ ad='int((22+1)/2)*67/22*0.29' as='int((22+2)/2)*67/22*0.29' pd='2*int((22+1)/2)*(67/22+0.29)' ps='2*int((22+2)/2)*(67/22+0.29)'
-+ nrd='0.29/67' nrs='0.29/67' sa=0 sb=0 sd=0
+xsat3 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6
++ ad='int((6+1)/2)*24/6*0.29' as='int((6+2)/2)*24/6*0.29' pd='2*int((6+1)/2)*(24/6+0.29)' ps='2*int((6+2)/2)*(24/6+0.29)'
++ nrd='0.29/24' nrs='0.29/24' sa=0 sb=0 sd=0
+xsat4 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=20
++ ad='int((20+1)/2)*60/20*0.29' as='int((20+2)/2)*60/20*0.29' pd='2*int((20+1)/2)*(60/20+0.29)' ps='2*int((20+2)/2)*(60/20+0.29)'
++ nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0
 
 .control
 set wr_singlescale

@@ -296,7 +296,7 @@ C {lab_pin.sym} 80 3350 0 0 {name=l126 lab=enable}
 C {lab_pin.sym} 120 3320 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 120 3350 0 1 {name=l128 lab=vdd}
 T {cascode to off rail} 40 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3350 0 0 {name=MPBCG L=0.5 W=52.5 nf=21 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 3350 0 0 {name=MPBCG L=0.5 W=40 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 620 3380 0 1 {name=l129 lab=ibcg}
 C {lab_pin.sym} 580 3350 0 0 {name=l130 lab=pmos_gate}
 C {lab_pin.sym} 620 3320 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 620 3350 0 1 {name=l132 lab=vdd}
-T {105 uA, 21 units of 5 uA; no cascode, the pin sits 0.2 V below vdd at ss_cold} 540 3400 0 0 0.2 0.2 {}
+T {80 uA, 16 units of 5 uA; no cascode, the pin sits 0.1 V below vdd at ss_cold} 540 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 3350 0 0 {name=MPFEED L=0.5 W=50 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -14,10 +14,10 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=idac}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=enable}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=disable}
 T {COMMON GATE} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=15 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=s}
-T {Cin 27 pF, 6 ohm at 1 GHz} 40 -20 0 0 0.2 0.2 {}
+T {Cin 36 pF, 4.4 ohm at 1 GHz: S11 at ff_cold} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M1 L=0.15 W=60 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -26,13 +26,13 @@ C {lab_pin.sym} 270 -30 0 1 {name=l3 lab=o1}
 C {lab_pin.sym} 230 0 0 0 {name=l4 lab=ibcg}
 C {lab_pin.sym} 270 30 0 1 {name=l5 lab=s}
 C {lab_pin.sym} 270 0 0 1 {name=l6 lab=vss}
-T {gm1 + gmb1 20 mS at 2.1 mA, the match} 310 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R2 W=5.73 L=3.1 model=res_high_po spiceprefix=X mult=1}
+T {gm1 + gmb1 18.5 mS at 1.74 mA, the match with the sink} 310 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R2 W=5.73 L=4.13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=s}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=vss}
-T {sink 250 ohm} 540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {sink 330 ohm, F - 1 near Rs / R2} 540 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 770 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 730 0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 770 30 0 1 {name=l12 lab=o1}
 C {lab_pin.sym} 770 0 0 1 {name=l13 lab=vdd}
-T {triode load, Idsat 1.6 x DC at ss, -40 C, passives low} 810 -20 0 0 0.2 0.2 {}
+T {triode load, Idsat 1.6 x DC at ss_cold} 810 -20 0 0 0.2 0.2 {}
 T {VB1 REPLICA} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,11 +51,11 @@ C {lab_pin.sym} -20 300 0 0 {name=l15 lab=ibcg}
 C {lab_pin.sym} 20 330 0 1 {name=l16 lab=rep1}
 C {lab_pin.sym} 20 300 0 1 {name=l17 lab=vss}
 T {1/20 of M1, one finger} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=R3 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=R3 W=1.41 L=27.31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 270 0 1 {name=l18 lab=rep1}
 C {lab_pin.sym} 250 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 230 300 0 0 {name=l20 lab=vss}
-T {5 kohm, 20 x sink} 290 280 0 0 0.2 0.2 {}
+T {6.6 kohm, 20 x sink} 290 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 1 {name=l21 lab=ibcg}
 C {lab_pin.sym} 500 330 0 1 {name=l22 lab=vss}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 480 600 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 520 630 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l31 lab=vss}
 T {gm2 near 80 mS at 5.1 mA; 800 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=67 nf=22 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=60 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 770 570 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 730 600 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 770 630 0 1 {name=l34 lab=o2}
 C {lab_pin.sym} 770 600 0 1 {name=l35 lab=vdd}
-T {triode load; 67 um centres the trim minimum} 810 580 0 0 0.2 0.2 {}
+T {triode load; with the 6-unit DAC diode, 60 um centres the trim minimum} 810 580 0 0 0.2 0.2 {}
 T {CS REPLICA} 0 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 1230 0 1 {name=l50 lab=y}
 C {lab_pin.sym} 20 1200 0 1 {name=l51 lab=vdd}
-T {3 um, about one finger of M4, y follows o2} 60 1180 0 0 0.2 0.2 {}
+T {3 um, one finger of M4, y follows o2} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1200 0 0 {name=M9 L=0.15 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,8 +142,8 @@ C {lab_pin.sym} 520 1170 0 1 {name=l56 lab=z}
 C {lab_pin.sym} 480 1200 0 0 {name=l57 lab=ibcg}
 C {lab_pin.sym} 520 1230 0 1 {name=l58 lab=rep2}
 C {lab_pin.sym} 520 1200 0 1 {name=l59 lab=vss}
-T {copy of M5, 105 uA from ibcg} 560 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=R4 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
+T {copy of M5, 80 uA from ibcg} 560 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=R4 W=1.41 L=27.31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 1170 0 1 {name=l60 lab=rep2}
 C {lab_pin.sym} 750 1230 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 730 1200 0 0 {name=l62 lab=vss}
