@@ -1,0 +1,122 @@
+tuprx model block runs
+* The macro opened between core and TIA: the core's outputs reach the TIA
+* through vlink, and cshort can short the TIA side at RF. The blocks keep
+* the macro's order, so a mismatch sample is the same die as in the macro.
+.param trim_code=16
+
+* MACRO, OPENED
+xcore vdd 0 rfin lop lon core_p core_n trim0 trim1 trim2 trim3 trim4 ibcg idac_ref enable disable rf_core
+xtia vdd 0 tia_p tia_n ifp ifn vcm iota enable disable tia
+xbias vdd 0 iref en enable disable ibcg idac_ref iota vcm bias
+xwiring 0 tia_p tia_n ifp ifn ibcg idac_ref iota vcm enable disable tuprx_wiring
+vlink_p core_p tia_p dc 0 ac 0
+vlink_n core_n tia_n dc 0 ac 0
+cshort_p tia_p 0 1e-21
+cshort_n tia_n 0 1e-21
+
+* ANTENNA
+vsrc source 0 dc 0 ac 1
+rsource source rfin 50
+
+* LO HELD, lop high
+vlop lop_source 0 {vdd}
+vlon lon_source 0 0
+rlop lop_source lop 50
+rlon lon_source lon 50
+
+* ENABLE
+ven en_source 0 {vdd}
+ren en_source en 1k
+
+* TIA DRIVE AND SOURCE LOAD
+* A differential current into the TIA, and a noiseless resistor for the
+* LNA's impedance as the TIA sees it through the mixer; both off until the
+* TIA runs.
+iinj_p 0 tia_p dc 0 ac 0
+iinj_n tia_n 0 dc 0 ac 0
+rsource_tia tia_p tia_n 1e12 noisy=0
+
+.control
+option noacct
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+op
+let supply = v(vdd)
+set supply = "$&supply"
+echo "die_delvto $&@m.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > model_die.txt
+
+* LNA AT THREE CODES
+* model_lna.txt, a line a code: supply current; at 1 GHz the output noise at
+* v(o1, o2) and the source's share of it, in V^2/Hz; the short-circuit
+* transadmittance (i_p - i_n) / 2 over v(rfin); and the real part of the
+* output impedance through the switches at 1, 3 and 5 GHz.
+echo "code supply noise source y21_real y21_imag zs1 zs3 zs5" > model_lna.txt
+foreach code 4 16 28
+  let bit0 = $supply * (floor($code / 1) - 2 * floor($code / 2))
+  let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $supply * (floor($code / 8) - 2 * floor($code / 16))
+  let bit4 = $supply * (floor($code / 16) - 2 * floor($code / 32))
+  alter vtrim0 dc = bit0
+  alter vtrim1 dc = bit1
+  alter vtrim2 dc = bit2
+  alter vtrim3 dc = bit3
+  alter vtrim4 dc = bit4
+  op
+  let current = -i(vsupply)
+  set current = "$&current"
+  noise v(xcore.o1, xcore.o2) vsrc lin 1 1e9 1e9 1
+  let noise = onoise_spectrum^2
+  let source = onoise_rsource^2
+  set noise = "$&noise"
+  set source = "$&source"
+  alter cshort_p = 1
+  alter cshort_n = 1
+  ac lin 1 1e9 1e9
+  let y21 = (i(vlink_p) - i(vlink_n)) / 2 / v(rfin)
+  let y21_real = real(y21)
+  let y21_imag = imag(y21)
+  set y21 = "$&y21_real $&y21_imag"
+  alter vsrc ac = 0
+  alter @vlink_p[acmag] = 0.5
+  alter @vlink_n[acmag] = 0.5
+  alter @vlink_n[acphase] = 180
+  ac lin 3 1e9 5e9
+  let zs = real(-1 / ((i(vlink_p) - i(vlink_n)) / 2))
+  let zs1 = zs[0]
+  let zs3 = zs[1]
+  let zs5 = zs[2]
+  echo "$code $current $noise $source $y21 $&zs1 $&zs3 $&zs5" >> model_lna.txt
+  if $code = 16
+    let load = 8 / pi^2 * zs1
+    set load = "$&load"
+  end
+  alter vsrc ac = 1
+  alter @vlink_p[acmag] = 0
+  alter @vlink_n[acmag] = 0
+  alter @vlink_n[acphase] = 0
+  alter cshort_p = 1e-21
+  alter cshort_n = 1e-21
+  destroy all
+end
+
+* TIA
+* Both switches off, so the TIA stands alone. model_tia.txt: its differential
+* input impedance and transimpedance against frequency, per unit of current
+* into tia_p and out of tia_n. model_tia_noise.txt: its output noise at the
+* IF in V/sqrt(Hz), loaded by 8 / pi^2 of the LNA's resistance at 1 GHz,
+* which is about what it sees through the mixer, at code 16.
+alter vlop dc = 0
+alter iinj_p ac = 1
+alter iinj_n ac = 1
+ac dec 20 1e6 1e8
+let zin = v(tia_p) - v(tia_n)
+let zt = v(ifp) - v(ifn)
+wrdata model_tia.txt zin zt
+alter rsource_tia = $load
+noise v(ifp, ifn) iinj_p lin 1 10e6 10e6
+echo "frequency noise" > model_tia_noise.txt
+echo "10e6 $&onoise_spectrum" >> model_tia_noise.txt
+.endc
+.end

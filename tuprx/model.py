@@ -1,0 +1,150 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .measure import BOLTZMANN, T0
+from .wrdata import DataError, column, read_table
+
+SOURCE_OHMS = 50.0
+IF_HZ = 10e6
+HARMONICS = (1, 3, 5)
+
+
+def _finite(name, values):
+    values = np.asarray(values)
+    if not np.all(np.isfinite(values)):
+        raise DataError(f"{name} is not finite")
+    return values
+
+
+def _through(x, y, name):
+    """Quadratic through three points, refusing points that do not make one."""
+    x = _finite(f"{name} abscissa", np.asarray(x, dtype=float))
+    y = _finite(name, np.asarray(y))
+    if len(x) != 3 or len(set(x)) != 3:
+        raise DataError(f"{name}: needs three distinct points, has {list(x)}")
+    return np.polyfit(x, y, 2)
+
+
+@dataclass
+class Receiver:
+    """The receiver's equations, with their parameters from block runs at three codes.
+
+    LNA, held LO, at 1 GHz: the CS current I follows the DAC code through a
+    quadratic (the DAC's ratio with its output headroom). The output signal
+    and noise of the balun are quadratic in I, since the output is a + b gm2
+    and gm2 moves little from linear over the range:
+        D(I) = |v_o / e|^2 (source's share),  N(I) = total output noise,
+        F(I) = (N - D + D T0/T) / (D T0/T).
+    The short-circuit transadmittance y21(I) = i_d / v(rfin) is linear in gm2.
+
+    Mixer: the baseband sees the real part of the LNA's output impedance at
+    each odd LO harmonic, weighted 8 / (n pi)^2, and the RF current converts
+    with 2 / pi. TIA: its input impedance Zin(f) and transimpedance Zt(f).
+        G(f) = 2/pi |y21| |Zt(f)| Zs' / |Zs' + Zin(f)|
+    IF noise: the LNA's input noise in both sidebands through G, and the TIA's
+    own output noise with the LNA as its source:
+        v_n^2 = 2 G^2 k T0 Rs F + v_tia^2
+    """
+
+    codes: np.ndarray
+    current: np.ndarray
+    noise: np.ndarray
+    source: np.ndarray
+    y21: np.ndarray
+    zs: np.ndarray
+    frequency: np.ndarray
+    zin: np.ndarray
+    zt: np.ndarray
+    tia_noise: float
+    temp_c: float
+
+    def __post_init__(self):
+        kelvin = self.temp_c + 273.15
+        if kelvin <= 0:
+            raise DataError(f"temperature {self.temp_c} C is below absolute zero")
+        if np.any(np.asarray(self.source) <= 0) or np.any(np.asarray(self.noise) <= np.asarray(self.source)):
+            raise DataError("LNA noise must exceed the source's share, and both be positive")
+        self._current = _through(self.codes, self.current, "supply current")
+        share = T0 / kelvin
+        referred = self.source * share
+        self._signal = _through(self.current, referred, "source noise")
+        self._noise = _through(self.current, self.noise - self.source + referred, "output noise")
+        self._y21 = _through(self.current, self.y21, "transadmittance")
+        weights = np.array([8 / (n * math.pi) ** 2 for n in HARMONICS])
+        self._zs = _through(self.current, np.asarray(self.zs) @ weights, "LNA resistance")
+        order = np.argsort(self.frequency)
+        if np.any(np.diff(self.frequency[order]) <= 0):
+            raise DataError("TIA frequencies repeat")
+        self._frequency = self.frequency[order]
+        self._zin = _finite("TIA input impedance", self.zin[order])
+        self._zt = _finite("TIA transimpedance", self.zt[order])
+        if not (math.isfinite(self.tia_noise) and self.tia_noise > 0):
+            raise DataError(f"TIA noise {self.tia_noise} is not a positive number")
+
+    # LNA
+    def supply(self, code):
+        return float(np.polyval(self._current, code))
+
+    def lna_factor(self, code):
+        current = self.supply(code)
+        return float(np.polyval(self._noise, current) / np.polyval(self._signal, current))
+
+    def lna_nf_db(self, code):
+        return 10 * math.log10(self.lna_factor(code))
+
+    # MIXER AND TIA
+    def _tia(self, frequency):
+        if not self._frequency[0] <= frequency <= self._frequency[-1]:
+            raise DataError(f"{frequency} Hz lies outside the TIA run")
+        def at(values):
+            return np.interp(frequency, self._frequency, values.real) + 1j * np.interp(frequency, self._frequency, values.imag)
+        return at(self._zin), at(self._zt)
+
+    def gain(self, code, frequency=IF_HZ):
+        current = self.supply(code)
+        zin, zt = self._tia(frequency)
+        resistance = float(np.polyval(self._zs, current))
+        if resistance <= 0:
+            raise DataError(f"LNA resistance {resistance} ohm at code {code} is not positive")
+        y21 = complex(np.polyval(self._y21, current))
+        return 2 / math.pi * abs(y21) * abs(zt) * resistance / abs(resistance + zin)
+
+    def gain_db(self, code, frequency=IF_HZ):
+        return 20 * math.log10(self.gain(code, frequency))
+
+    def if_noise(self, code):
+        """IF output noise density, V/sqrt(Hz), input terminated in 50 ohm."""
+        lna = 2 * self.gain(code) ** 2 * BOLTZMANN * T0 * SOURCE_OHMS * self.lna_factor(code)
+        return math.sqrt(lna + self.tia_noise**2)
+
+    # TESTER
+    def tester(self, code):
+        """What the production tester reads at a code: gain in dB and IF noise in nV/sqrt(Hz)."""
+        return self.gain_db(code), self.if_noise(code) * 1e9
+
+
+def from_runs(folder, temp_c):
+    """Receiver from the block runs of benches/model.sp in folder."""
+    path = f"{folder}/model_lna.txt"
+    lna = read_table(path)
+    tia_path = f"{folder}/model_tia.txt"
+    tia = read_table(tia_path)
+    noise_path = f"{folder}/model_tia_noise.txt"
+    tia_noise = column(read_table(noise_path), "noise", noise_path)
+    if len(tia_noise) != 1:
+        raise DataError(f"{noise_path}: expected one noise value")
+    return Receiver(
+        codes=column(lna, "code", path),
+        current=column(lna, "supply", path),
+        noise=column(lna, "noise", path),
+        source=column(lna, "source", path),
+        y21=column(lna, "y21_real", path) + 1j * column(lna, "y21_imag", path),
+        zs=np.column_stack([column(lna, name, path) for name in ("zs1", "zs3", "zs5")]),
+        frequency=column(tia, "frequency", tia_path),
+        zin=column(tia, "zin", tia_path),
+        zt=column(tia, "zt", tia_path),
+        tia_noise=float(tia_noise[0]),
+        temp_c=temp_c,
+    )
