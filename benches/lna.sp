@@ -6,9 +6,6 @@ tuprx lna noise and match, LO held
 
 .param trim_code=16
 
-* SATURATION COPIES SUPPLY
-vsaturation vdd_saturation 0 {vdd}
-
 * ANTENNA
 vsrc source 0 dc 0 ac 1
 rsource source rfin 50
@@ -27,38 +24,41 @@ ren en_source en 1k
 x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 
 * LOAD SATURATION CURRENT
-* Copies of M3 and M4 with the gate at ground and the drain at ground, so
-* Idsat is taken at Vsd = vdd on a supply that is not measured. The control
-* block stops if their sizes differ from the devices in the lna.
-xsat3 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6
+* Copies of M3 and M4 on a supply that is not measured. With vcopy at 0 they
+* give Idsat at Vsd = vdd; with vcopy at o1 or o2 they carry the load's own
+* DC current. The bench stops if their sizes differ from the schematic's.
+vsaturation vdd_saturation 0 {vdd}
+xsat3 drain3 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6
 + ad='int((6+1)/2)*24/6*0.29' as='int((6+2)/2)*24/6*0.29' pd='2*int((6+1)/2)*(24/6+0.29)' ps='2*int((6+2)/2)*(24/6+0.29)'
 + nrd='0.29/24' nrs='0.29/24' sa=0 sb=0 sd=0
-xsat4 0 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=20
+vcopy3 drain3 0 0
+xsat4 drain4 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=20
 + ad='int((20+1)/2)*60/20*0.29' as='int((20+2)/2)*60/20*0.29' pd='2*int((20+1)/2)*(60/20+0.29)' ps='2*int((20+2)/2)*(60/20+0.29)'
 + nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0
+vcopy4 drain4 0 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 option noacct
+echo "die_delvto $&@m.x1.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > bench_die.txt
 
 * OPERATING POINT
-* Margin is Idsat of the copy over the load's own DC current at this corner.
+* lna_margins.txt: Idsat of each copy over the load's own DC current.
 op
-let d3 = abs(@m.x1.xcore.xlna.xm3.msky130_fd_pr__pfet_01v8[w] - @m.xsat3.msky130_fd_pr__pfet_01v8[w])
-let d3 = d3 + abs(@m.x1.xcore.xlna.xm3.msky130_fd_pr__pfet_01v8[l] - @m.xsat3.msky130_fd_pr__pfet_01v8[l])
-let d3 = d3 + abs(@m.x1.xcore.xlna.xm3.msky130_fd_pr__pfet_01v8[nf] - @m.xsat3.msky130_fd_pr__pfet_01v8[nf])
-let d4 = abs(@m.x1.xcore.xlna.xm4.msky130_fd_pr__pfet_01v8[w] - @m.xsat4.msky130_fd_pr__pfet_01v8[w])
-let d4 = d4 + abs(@m.x1.xcore.xlna.xm4.msky130_fd_pr__pfet_01v8[l] - @m.xsat4.msky130_fd_pr__pfet_01v8[l])
-let d4 = d4 + abs(@m.x1.xcore.xlna.xm4.msky130_fd_pr__pfet_01v8[nf] - @m.xsat4.msky130_fd_pr__pfet_01v8[nf])
-if d3 > 1e-9 | d4 > 1e-9
-  echo "saturation copies differ from M3 or M4"
-  quit 1
-end
-let m3_margin = @m.xsat3.msky130_fd_pr__pfet_01v8[id] / @m.x1.xcore.xlna.xm3.msky130_fd_pr__pfet_01v8[id]
-let m4_margin = @m.xsat4.msky130_fd_pr__pfet_01v8[id] / @m.x1.xcore.xlna.xm4.msky130_fd_pr__pfet_01v8[id]
-echo "m3_sat_margin = $&m3_margin"
-echo "m4_sat_margin = $&m4_margin"
+let saturated3 = i(vcopy3)
+let saturated4 = i(vcopy4)
+set saturated3 = "$&saturated3"
+set saturated4 = "$&saturated4"
+let o1 = v(x1.xcore.o1)
+let o2 = v(x1.xcore.o2)
+alter vcopy3 dc = $&o1
+alter vcopy4 dc = $&o2
+op
+let m3_margin = $saturated3 / i(vcopy3)
+let m4_margin = $saturated4 / i(vcopy4)
+echo "m3_sat_margin m4_sat_margin" > lna_margins.txt
+echo "$&m3_margin $&m4_margin" >> lna_margins.txt
 
 * MATCH
 * s11.txt: frequency, real and imaginary v(rfin); S11 = 2 v(rfin) - 1.
@@ -68,8 +68,10 @@ wrdata s11.txt v(rfin)
 * LNA NOISE
 * lna_noise.txt: frequency, inoise_spectrum in V/sqrt(Hz), referred to the
 * EMF of vsrc. F = (inoise^2 - 4kTRs + 4k290Rs) / (4k290Rs), Rs = 50.
-noise v(x1.xcore.o1, x1.xcore.o2) vsrc lin 1 1e9 1e9
+* lna_shares.txt: every device's output noise, for the shares.
+noise v(x1.xcore.o1, x1.xcore.o2) vsrc lin 1 1e9 1e9 1
 wrdata lna_noise.txt inoise_spectrum
+wrdata lna_shares.txt all
 
 * RECEIVER NOISE ESTIMATE
 * rx_noise.txt: frequency, inoise_spectrum in V/sqrt(Hz) at the TIA inputs

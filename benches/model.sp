@@ -1,4 +1,9 @@
 tuprx model block runs
+.include $ROOT/spice/rf_core.spice
+.include $ROOT/spice/tia.spice
+.include $ROOT/spice/tuprx.spice
+.include $ROOT/benches/fixture.spice
+
 * The macro opened between core and TIA: the core's outputs reach the TIA
 * through vlink, and cshort can short the TIA side at RF. The blocks keep
 * the macro's order, so a mismatch sample is the same die as in the macro.

@@ -33,6 +33,7 @@ x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 set wr_singlescale
 set wr_vecnames
 tran 5p 1u 0 10p
+echo "die_delvto $&@m.x1.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > bench_die.txt
 wrdata receiver.txt v(rfin) v(ifp) v(ifn) v(en) i(vsupply)
 .endc
 .end

@@ -31,6 +31,7 @@ set numdgt=10
 * trim_noise.txt: a header line "code inoise", then one line a code
 * from 0 to 31: the code and the inoise density at 1 GHz in V/sqrt(Hz) at
 * v(o1, o2), referred to the EMF of vsrc.
+echo "die_delvto $&@m.x1.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > bench_die.txt
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -44,59 +44,125 @@ def test_read_table_missing_file_fails(tmp_path):
         read_table(tmp_path / "none.txt")
 
 
+class Model:
+    """Stands in for the receiver model: a fixed gain and an LNA NF that is a parabola in code."""
+
+    def gain_db(self, code):
+        return 29.5
+
+    def lna_nf_db(self, code):
+        return 3.0 + 0.001 * (code - 21) ** 2
+
+
+def shares_table(folder, total, parts):
+    names = ["frequency", "onoise_spectrum"] + list(parts)
+    write_table(folder / "lna_shares.txt", names, [[1e9], [total]] + [[value] for value in parts.values()])
+
+
 # LNA
-def test_lna_figures(tmp_path, corner):
+def lna_case(folder):
     source = 4 * K * 290 * 50
     # T = 27 C: the source is at 300.15 K, the amplifier adds 1.0 of 290 K noise.
     inoise = math.sqrt(4 * K * 300.15 * 50 + source)
-    write_table(tmp_path / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [2 / 3], [0.0]])
-    write_table(tmp_path / "lna_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [inoise]])
+    write_table(folder / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [2 / 3], [0.0]])
+    write_table(folder / "lna_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [inoise]])
     receiver = math.sqrt(4 * K * 300.15 * 50 + 3 * source)
-    write_table(tmp_path / "rx_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [receiver]])
-    figures = post.lna(str(tmp_path))
+    write_table(folder / "rx_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [receiver]])
+    write_table(folder / "lna_margins.txt", ["m3_sat_margin", "m4_sat_margin"], [[2.5], [1.6]])
+    # Output noise 10 (power 100): M1 9, M2 36, loads 16 + 4, sink 1, source 25, the rest 9.
+    shares_table(folder, 10.0, {
+        "onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0,
+        "onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8.id": 2.9,
+        "onoise.m.x1.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8": 6.0,
+        "onoise.m.x1.xcore.xlna.xm3.msky130_fd_pr__pfet_01v8": 4.0,
+        "onoise.m.x1.xcore.xlna.xm4.msky130_fd_pr__pfet_01v8": 2.0,
+        "onoise_r.x1.xcore.xlna.xr2.rbody": 0.6,
+        "onoise_r.x1.xcore.xlna.xr2.rhead": 0.8,
+        "onoise.m.x1.xtia.xota.xm3.msky130_fd_pr__pfet_01v8": 3.0,
+        "onoise_rsource": 5.0,
+    })
+
+
+def test_lna_figures(tmp_path, corner):
+    lna_case(tmp_path)
+    figures = post.lna(str(tmp_path), Model(), 21)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2))
     assert figures["rx_dsb_nf_db"] == pytest.approx(10 * math.log10(4))
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
+    assert figures["model_nf_db"] == pytest.approx(3.0)
+    assert figures["m4_sat_margin"] == pytest.approx(1.6)
+    assert figures["share_m1_pct"] == pytest.approx(9.0)
+    assert figures["share_m2_pct"] == pytest.approx(36.0)
+    assert figures["share_loads_pct"] == pytest.approx(20.0)
+    assert figures["share_sink_pct"] == pytest.approx(1.0)
+    assert figures["share_rest_pct"] == pytest.approx(9.0)
 
 
 def test_lna_missing_noise_fails(tmp_path, corner):
     write_table(tmp_path / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [0.5], [0.0]])
     with pytest.raises(DataError):
-        post.lna(str(tmp_path))
+        post.lna(str(tmp_path), Model(), 21)
+
+
+def test_lna_shares_without_devices_fail(tmp_path, corner):
+    lna_case(tmp_path)
+    shares_table(tmp_path, 10.0, {"onoise_rsource": 5.0})
+    with pytest.raises(DataError, match="no device noise"):
+        post.lna(str(tmp_path), Model(), 21)
+
+
+def test_lna_shares_missing_group_fail(tmp_path, corner):
+    lna_case(tmp_path)
+    shares_table(tmp_path, 10.0, {"onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0, "onoise_rsource": 5.0})
+    with pytest.raises(DataError, match="m2"):
+        post.lna(str(tmp_path), Model(), 21)
 
 
 # TRIM
-def test_trim_picks_lowest_noise(tmp_path, corner):
+def trim_case(folder):
     codes = np.arange(32)
     source = 4 * K * 300.15 * 50
     excess = 4 * K * 290 * 50 * (1.2 + 0.002 * (codes - 21) ** 2)
-    write_table(tmp_path / "trim_noise.txt", ["code", "inoise"], [codes, np.sqrt(source + excess)])
-    figures = post.trim(str(tmp_path))
-    assert figures["code"] == 21
+    write_table(folder / "trim_noise.txt", ["code", "inoise"], [codes, np.sqrt(source + excess)])
+
+
+def test_trim_figures(tmp_path, corner):
+    trim_case(tmp_path)
+    figures = post.trim(str(tmp_path), Model(), 11)
+    assert figures["best_code"] == 21
     assert figures["nf_best_db"] == pytest.approx(10 * math.log10(2.2))
+    assert figures["nf_loss_db"] == pytest.approx(10 * math.log10(2.4 / 2.2))
     assert figures["nf_code0_db"] > figures["nf_code31_db"]
+    # The stand-in model's NF is 3 dB under at code 21, and 0.1 dB less so at 11.
+    assert figures["model_nf_error_db"] == pytest.approx(max(
+        abs(3.0 + 0.001 * (code - 21) ** 2 - 10 * math.log10(2.2 + 0.002 * (code - 21) ** 2)) for code in range(32)))
 
 
-def test_trim_missing_code_fails(corner):
+def test_trim_loss_at_best_code_is_zero(tmp_path, corner):
+    trim_case(tmp_path)
+    assert post.trim(str(tmp_path), Model(), 21)["nf_loss_db"] == 0
+
+
+def test_trim_missing_sweep_fails(tmp_path, corner):
     with pytest.raises(DataError):
-        post.trim(str(CASES.parent / "cases" / "trim_missing"))
+        post.trim(str(tmp_path), Model(), 21)
 
 
 def test_trim_short_sweep_fails(tmp_path, corner):
     (tmp_path / "trim_noise.txt").write_text((CASES / "trim_missing_code.txt").read_text())
     with pytest.raises(DataError):
-        post.trim(str(tmp_path))
+        post.trim(str(tmp_path), Model(), 21)
 
 
 # RECEIVER
-def receiver_case(folder, gain_db, idle, active, tau):
+def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0):
     t = np.arange(0, 1.0e-6 + 2.5e-12, 5e-12)
     edge = 50e-9
     after = np.clip(t - edge, 0, None)
     on = (t > edge) * (1 - np.exp(-after / tau))
     supply = idle + (active - idle) * on + 0.5e-3 * on * np.sin(2 * np.pi * 990e6 * t)
-    rf = 1e-3 * np.sin(2 * np.pi * 1e9 * t)
-    difference = 1e-3 * 10 ** (gain_db / 20) * np.sin(2 * np.pi * 10e6 * t) * on
+    rf = 1e-3 * np.sin(2 * np.pi * 1e9 * t) + leakage * np.cos(2 * np.pi * 1.98e9 * t)
+    difference = (1e-3 * 10 ** (gain_db / 20) * np.sin(2 * np.pi * 10e6 * t) + ripple * np.sin(2 * np.pi * 990e6 * t)) * on
     common = 0.45 * on
     en = 1.8 * np.clip((t - edge) / 100e-12 + 0.5, 0, 1)
     write_table(folder / "receiver.txt",
@@ -105,22 +171,38 @@ def receiver_case(folder, gain_db, idle, active, tau):
 
 
 def test_receiver_figures(tmp_path, corner):
-    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9)
-    figures = post.receiver(str(tmp_path))
+    # 10 mV of LO on the IF; 1 mV of second harmonic at the port is 10 log(1e-8 / 1e-3) = -50 dBm.
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, ripple=10e-3, leakage=1e-3)
+    figures = post.receiver(str(tmp_path), Model(), 21)
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.05)
     assert figures["pd_current_ua"] == pytest.approx(0.8, rel=0.01)
     assert figures["power_mw"] == pytest.approx(1.8 * 7.5, rel=0.01)
     # Common mode 0.45 V to within 5 mV takes ln(90) time constants.
     assert figures["wakeup_ns"] == pytest.approx(20 * math.log(90), abs=2)
+    assert figures["model_gain_db"] == 29.5
+    assert figures["model_error_db"] == pytest.approx(0.5, abs=0.05)
+    assert figures["lo_ripple_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["lo2_at_rfin_dbm"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_receiver_model_error_is_absolute(tmp_path, corner):
+    receiver_case(tmp_path, 29.0, 0.8e-6, 7.5e-3, 20e-9)
+    assert post.receiver(str(tmp_path), Model(), 21)["model_error_db"] == pytest.approx(0.5, abs=0.05)
 
 
 def test_receiver_missing_supply_column_fails(tmp_path, corner):
     write_table(tmp_path / "receiver.txt", ["time", "v(rfin)"], [[0, 1e-9], [0, 0]])
     with pytest.raises(DataError):
-        post.receiver(str(tmp_path))
+        post.receiver(str(tmp_path), Model(), 21)
 
 
-def test_post_exit_code_on_missing_file(tmp_path, monkeypatch, corner, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "lna"]) == 1
-    assert post.main(["post", "nobench"]) == 2
+# TIA LOOP
+def test_tia_input_impedance(tmp_path):
+    frequency = np.logspace(3, 10, 141)
+    loop = 1e3 / (1 + 1j * frequency / 1e5) / (1 + 1j * frequency / 3e8)
+    write_table(tmp_path / "loop_dm.txt", ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
+    write_table(tmp_path / "loop_cm.txt", ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
+    write_table(tmp_path / "zin.txt", ["frequency", "zin", "zin"], [[10e6], [90.0], [120.0]])
+    figures = post.tia_loop(str(tmp_path), Model(), 21)
+    assert figures["zin_10mhz_ohm"] == pytest.approx(150.0)
+    assert figures["pm_deg"] == pytest.approx(figures["cm_pm_deg"])

@@ -1,8 +1,9 @@
 import math
+import re
 
 import numpy as np
 
-from .wrdata import DataError
+from .wrdata import DataError, column
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -155,6 +156,35 @@ def phase_margin(frequency, loop_gain):
     share = (0 - np.log10(magnitude[index - 1])) / (np.log10(magnitude[index]) - np.log10(magnitude[index - 1]))
     at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return 180 + at_crossing, 10 ** (low + share * (high - low))
+
+
+def noise_shares(table, groups, source="onoise_rsource"):
+    """Shares of the output noise power of device groups, and of the rest but the source.
+
+    table holds a noise run's vectors: onoise_spectrum and each device's own
+    output noise (onoise.m.PATH.MODEL for a MOSFET, onoise_r.PATH.rbody and
+    .rhead for a resistor), all in V/sqrt(Hz)."""
+    total = float(np.real(column(table, "onoise_spectrum")[0])) ** 2
+    if not (math.isfinite(total) and total > 0):
+        raise DataError(f"output noise {total} is not a positive number")
+    devices = {}
+    for name, values in table.items():
+        mos = re.fullmatch(r"onoise\.m\.(.*)\.msky130_fd_pr__\w+", name)
+        resistor = re.fullmatch(r"onoise_r\.(.*)\.(rbody|rhead)", name)
+        if mos or resistor:
+            path = (mos or resistor).group(1) + "."
+            devices[path] = devices.get(path, 0.0) + float(np.real(values[0])) ** 2
+    if not devices:
+        raise DataError("no device noise in the run (noise ... 1, then wrdata of the noise plot)")
+    shares = {}
+    for group, prefixes in groups.items():
+        found = [path for path in devices if any(prefix in path for prefix in prefixes)]
+        if not found:
+            raise DataError(f"no device of {group} ({', '.join(prefixes)}) in the noise run")
+        shares[group] = sum(devices[path] for path in found) / total
+    grouped = sum(shares.values())
+    shares["rest"] = 1 - grouped - float(np.real(column(table, source)[0])) ** 2 / total
+    return shares
 
 
 # TRIM

@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -10,6 +9,17 @@ from .wrdata import DataError, column, read_table, single
 LO_HZ = 990e6
 IF_HZ = 10e6
 SOURCE_OHMS = 50.0
+
+# LNA NOISE SHARES
+# Devices of the LNA by instance path; the source's own share is the rest's
+# complement and is not printed.
+SHARES = {
+    "m1": ["xlna.xm1."],
+    "m2": ["xlna.xm2."],
+    "loads": ["xlna.xm3.", "xlna.xm4."],
+    "sink": ["xlna.xr2."],
+}
+SOURCE_NOISE = "onoise_rsource"
 
 # RECEIVER TRANSIENT WINDOWS
 EDGE_AFTER = 40e-9
@@ -25,7 +35,7 @@ def corner(name, convert=float):
     return convert(value)
 
 
-def receiver(folder):
+def receiver(folder, model, code):
     path = os.path.join(folder, "receiver.txt")
     table = read_table(path)
     time = column(table, "time", path)
@@ -43,17 +53,28 @@ def receiver(folder):
     wakeup = measure.wakeup_time(time, supply, common_mode, edge, period, LAST_IF_CYCLE, FINAL_STOP)
     if_amplitude = measure.fit_sine(time, difference, IF_HZ, FINAL_START, FINAL_STOP)
     rf_amplitude = measure.fit_sine(time, rfin, 1e9, FINAL_START, FINAL_STOP)
+    gain_db = 20 * math.log10(if_amplitude / rf_amplitude)
+    model_gain_db = model.gain_db(code)
+    # LO PRODUCTS
+    # The LO fundamental left on the IF, and the second LO harmonic at the
+    # antenna port (the fundamental cancels in the double-balanced quad).
+    ripple = measure.fit_sine(time, difference, LO_HZ, FINAL_START, FINAL_STOP)
+    leakage = measure.fit_sine(time, rfin, 2 * LO_HZ, FINAL_START, FINAL_STOP)
     return {
         "pd_current_ua": idle * 1e6,
         "wakeup_ns": wakeup * 1e9,
-        "gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
+        "gain_db": gain_db,
         "power_mw": vdd * active * 1e3,
         "if_amplitude_mv": if_amplitude * 1e3,
         "rf_amplitude_mv": rf_amplitude * 1e3,
+        "model_gain_db": model_gain_db,
+        "model_error_db": abs(model_gain_db - gain_db),
+        "lo_ripple_mv": ripple * 1e3,
+        "lo2_at_rfin_dbm": 10 * math.log10(leakage**2 / (2 * SOURCE_OHMS) / 1e-3),
     }
 
 
-def lna(folder):
+def lna(folder, model, code):
     s11_path = os.path.join(folder, "s11.txt")
     noise_path = os.path.join(folder, "lna_noise.txt")
     receiver_path = os.path.join(folder, "rx_noise.txt")
@@ -62,28 +83,45 @@ def lna(folder):
     # Estimate: the held-LO noise at the TIA inputs stands for the double-sideband figure.
     receiver_noise = single(read_table(receiver_path), "inoise_spectrum", receiver_path)
     temp = corner("TEMP")
+    nf_db = measure.noise_figure_db(noise, SOURCE_OHMS, temp)
+    margins_path = os.path.join(folder, "lna_margins.txt")
+    margins = read_table(margins_path)
+    shares_path = os.path.join(folder, "lna_shares.txt")
+    shares = measure.noise_shares(read_table(shares_path), SHARES)
     return {
         "s11_db": measure.s11_db(port),
-        "nf_db": measure.noise_figure_db(noise, SOURCE_OHMS, temp),
+        "nf_db": nf_db,
         "rx_dsb_nf_db": measure.noise_figure_db(receiver_noise, SOURCE_OHMS, temp),
+        "model_nf_db": model.lna_nf_db(code),
+        "m3_sat_margin": single(margins, "m3_sat_margin", margins_path),
+        "m4_sat_margin": single(margins, "m4_sat_margin", margins_path),
+        **{f"share_{name}_pct": 100 * value for name, value in shares.items()},
     }
 
 
-def trim(folder):
+def trim(folder, model, code):
     path = os.path.join(folder, "trim_noise.txt")
     table = read_table(path)
-    codes = [int(round(code)) for code in column(table, "code", path)]
+    codes = [int(round(value)) for value in column(table, "code", path)]
     if sorted(codes) != list(range(32)):
         raise DataError(f"{path}: codes are not 0 to 31 once each")
     temp = corner("TEMP")
     nf = [measure.noise_figure_db(value, SOURCE_OHMS, temp) for value in column(table, "inoise", path)]
-    code, nf_best = measure.best_code(codes, nf)
     by_code = dict(zip(codes, nf))
-    return {"code": code, "nf_best_db": nf_best, "nf_code0_db": by_code[0], "nf_code31_db": by_code[31]}
+    best, nf_best = measure.best_code(codes, nf)
+    return {
+        "best_code": best,
+        "nf_best_db": nf_best,
+        "nf_loss_db": by_code[code] - nf_best,
+        "nf_code0_db": by_code[0],
+        "nf_code31_db": by_code[31],
+        "model_nf_error_db": max(abs(model.lna_nf_db(each) - by_code[each]) for each in codes),
+    }
 
 
-def tia_loop(folder):
-    figures = {}
+def tia_loop(folder, model, code):
+    path = os.path.join(folder, "zin.txt")
+    figures = {"zin_10mhz_ohm": abs(single(read_table(path), "zin", path))}
     for mode, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
         path = os.path.join(folder, f"loop_{mode}.txt")
         table = read_table(path)
@@ -91,25 +129,3 @@ def tia_loop(folder):
         figures[name] = margin
         figures[f"{mode}_crossover_mhz"] = crossover / 1e6
     return figures
-
-
-BENCHES = {"receiver": receiver, "lna": lna, "trim": trim, "tia_loop": tia_loop}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m tuprx.post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except DataError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+import pytest
+
+from tuprx import bench
+from tuprx.wrdata import DataError
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def netlist(folder, cells):
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+    return path
+
+
+def test_compose_keeps_title_and_sets_code(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["lna", "trim_dac", "mixer", "ota", "bias"])))
+    deck = bench.compose("lna.sp", signoff, code=7).read_text().splitlines()
+    assert deck[0] == "tuprx lna noise and match, LO held"
+    assert deck[1] == f".include {signoff / 'header.spice'}"
+    assert ".param trim_code=7" in deck
+    assert not any("trim_code=16" in line for line in deck)
+    assert f".include {bench.ROOT / 'spice' / 'rf_core.spice'}" in deck
+    assert not any("$ROOT" in line for line in deck)
+
+
+def test_compose_drops_a_level_the_netlist_holds(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["rf_core", "ota", "bias"])))
+    deck = bench.compose("lna.sp", signoff).read_text()
+    assert "rf_core.spice" not in deck
+    assert "tia.spice" in deck
+    assert ".param trim_code=16" in deck
+
+
+def test_compose_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(DataError, match="SIGNOFF_"):
+        bench.compose("lna.sp", tmp_path)
+
+
+def test_same_die(tmp_path):
+    (tmp_path / "model_die.txt").write_text("die_delvto -9.010245445e-05\n")
+    (tmp_path / "bench_die.txt").write_text("die_delvto -9.010245445e-05\n")
+    assert bench.same_die(tmp_path) == pytest.approx(-9.010245445e-05)
+
+
+def test_different_dies_fail(tmp_path):
+    (tmp_path / "model_die.txt").write_text("die_delvto -9.010245445e-05\n")
+    (tmp_path / "bench_die.txt").write_text("die_delvto 2.1e-04\n")
+    with pytest.raises(DataError, match="different dies"):
+        bench.same_die(tmp_path)
+
+
+def test_missing_die_line_fails(tmp_path):
+    (tmp_path / "model_die.txt").write_text("die_delvto 0\n")
+    with pytest.raises(DataError, match="bench_die.txt"):
+        bench.same_die(tmp_path)
+
+
+def test_failed_simulation_fails(signoff, monkeypatch):
+    # ngspice exits 0 on an error in a control block; the bench must not.
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["lna"])))
+    root = signoff / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "broken_deck.sp").write_text((bench.ROOT / "tests" / "cases" / "broken_deck.sp").read_text())
+    run = signoff / "run"
+    run.mkdir()
+    monkeypatch.setattr(bench, "ROOT", root)
+    with pytest.raises(DataError, match="broken_deck.sp failed"):
+        bench.simulate("broken_deck.sp", run)
+
+
+def test_usage(capsys):
+    assert bench.main(["bench", "nobench"]) == 2

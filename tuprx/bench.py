@@ -1,0 +1,120 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import model, post, trim
+from .wrdata import DataError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# signoff's own start-up lines; the kit's models need hsa.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+# A missing vector is only a warning to ngspice, and a failed control line
+# leaves the run's exit status at 0.
+FAILURE = re.compile(r"^\s*(Error|error:|Fatal)|Warning from checkvalid|no such vector|not available")
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise DataError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+# DECKS
+def compose(deck, folder, code=None):
+    """Write deck as a run in folder: the corner's header and the cells after its title line.
+
+    The spice levels of the deck's own includes stay, but for a cell that the
+    netlist already holds. code, when given, sets the deck's trim_code."""
+    netlist = Path(environment("NETLIST"))
+    held = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
+    title, *body = (ROOT / "benches" / deck).read_text().splitlines()
+    lines = [title, f".include {environment('HEADER')}", f".include {netlist}"]
+    for line in body:
+        include = re.match(r"\.include\s+\$ROOT/(\S+)", line)
+        if include:
+            path = ROOT / include.group(1)
+            cells = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I))
+            if cells and cells <= held:
+                continue
+            line = f".include {path}"
+        elif code is not None and re.match(r"\.param\s+trim_code\s*=", line):
+            line = f".param trim_code={code}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    path = Path(folder) / deck
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(deck, folder, code=None):
+    """Run one deck with ngspice; any error in the run is a failed simulation."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = compose(deck, folder, code)
+    log = folder / (path.stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text().splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or errors:
+        raise DataError(f"{path.name} failed (exit {result.returncode}): {'; '.join(errors[:3]) or 'see ' + log.name}")
+    return log
+
+
+def same_die(folder):
+    """delvto of one bias device in the model's run and in the bench's run of this sample."""
+    values = {}
+    for name in ("model_die.txt", "bench_die.txt"):
+        path = Path(folder) / name
+        try:
+            label, value = path.read_text().split()
+            values[name] = float(value)
+        except (OSError, ValueError) as error:
+            raise DataError(f"{path}: no die_delvto line") from error
+    if values["model_die.txt"] != values["bench_die.txt"]:
+        raise DataError(f"model and bench ran on different dies: delvto {values}")
+    return values["bench_die.txt"]
+
+
+# TRIM AT THIS CORNER
+def trimmed(folder):
+    """Model from the block runs, then the production procedure on its tester readings."""
+    simulate("model.sp", folder)
+    receiver = model.from_runs(folder, float(environment("TEMP")))
+    result = trim.pick(receiver.tester)
+    return receiver, result
+
+
+def main(argv):
+    benches = {"receiver": post.receiver, "lna": post.lna, "trim": post.trim, "tia_loop": post.tia_loop}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m tuprx.bench {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    name = argv[1]
+    folder = environment("DIR")
+    try:
+        receiver, result = trimmed(folder)
+        simulate(f"{name}.sp", folder, result.code)
+        figures = {"code": result.code, "codes_visited": len(result.visited)}
+        figures.update(benches[name](folder, receiver, result.code))
+        figures["die_delvto_uv"] = same_die(folder) * 1e6
+    except DataError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"visited: {','.join(str(code) for code in result.visited)}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
