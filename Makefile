@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := lna trim_dac mixer ota bias
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lna_probe.spice
 PYTHON ?= python3
 
 .PHONY: all netlists test receiver signoff crossings clean
@@ -16,6 +16,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# The LNA with its CS replica loop opened at M6's gate, for the replica loop bench.
+build/netlist/lna_probe.spice: build/netlist/lna.spice
+	sed -e 's/^\.subckt lna /.subckt lna_probe /' -e '/^\.subckt lna_probe/s/$$/ vb2 gate6/' \
+	  -e 's/^XM6 idac vb2 /XM6 idac gate6 /' $< > $@
+	@grep -q '^XM6 idac gate6 ' $@ && grep -q '^\.subckt lna_probe .* vb2 gate6$$' $@ || { echo "lna_probe: M6 not found in $<"; rm -f $@; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -223,3 +223,22 @@ def test_best_code_garbled_fails():
         measure.best_code([1, 2], [4.0, float("nan")])
     with pytest.raises(DataError):
         measure.best_code([1, 1], [4.0, 4.1])
+
+
+# MODULUS MARGIN
+def test_modulus_margin_of_two_pole_loop():
+    frequency = np.logspace(3, 10, 701)
+    loop = 100 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 1e7))
+    distance = np.min(np.abs(1 + loop))
+    assert measure.modulus_margin(frequency, loop) == pytest.approx(distance)
+    assert 0.3 < distance < 1.0
+
+
+def test_modulus_margin_without_crossing():
+    frequency = np.logspace(3, 9, 61)
+    assert measure.modulus_margin(frequency, np.full(61, 0.5 + 0j)) == pytest.approx(1.5)
+
+
+def test_modulus_margin_positive_feedback_fails():
+    with pytest.raises(DataError):
+        measure.modulus_margin(np.logspace(3, 9, 61), np.full(61, -0.5 + 0j))

@@ -69,6 +69,10 @@ def lna_case(folder):
     receiver = math.sqrt(4 * K * 300.15 * 50 + 3 * source)
     write_table(folder / "rx_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [receiver]])
     write_table(folder / "lna_margins.txt", ["m3_sat_margin", "m4_sat_margin"], [[2.5], [1.6]])
+    # A loop gain of 3 with one pole at 1 MHz comes nearest -1 at high frequency: min |1 + T| = 1.
+    frequency = np.logspace(3, 10, 141)
+    loop = 3 / (1 + 1j * frequency / 1e6)
+    write_table(folder / "loop_replica.txt", ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
     # Output noise 10 (power 100): M1 9, M2 36, loads 16 + 4, sink 1, source 25, the rest 9.
     shares_table(folder, 10.0, {
         "onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0,
@@ -91,6 +95,8 @@ def test_lna_figures(tmp_path, corner):
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
     assert figures["model_nf_db"] == pytest.approx(3.0)
     assert figures["m4_sat_margin"] == pytest.approx(1.6)
+    assert figures["replica_modulus_margin"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["replica_peak_loop_gain"] == pytest.approx(3.0, rel=1e-3)
     assert figures["share_m1_pct"] == pytest.approx(9.0)
     assert figures["share_m2_pct"] == pytest.approx(36.0)
     assert figures["share_loads_pct"] == pytest.approx(20.0)

@@ -94,18 +94,28 @@ def trimmed(folder):
     return receiver, result
 
 
+# Decks that each bench runs at the picked code, and its figures.
+BENCHES = {
+    "receiver": (["receiver.sp"], post.receiver),
+    "lna": (["lna.sp", "replica_loop.sp"], post.lna),
+    "trim": (["trim.sp"], post.trim),
+    "tia_loop": (["tia_loop.sp"], post.tia_loop),
+}
+
+
 def main(argv):
-    benches = {"receiver": post.receiver, "lna": post.lna, "trim": post.trim, "tia_loop": post.tia_loop}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python3 -m tuprx.bench {{{','.join(benches)}}}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tuprx.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     name = argv[1]
     folder = environment("DIR")
     try:
         receiver, result = trimmed(folder)
-        simulate(f"{name}.sp", folder, result.code)
+        decks, figures_of = BENCHES[name]
+        for deck in decks:
+            simulate(deck, folder, result.code)
         figures = {"code": result.code, "codes_visited": len(result.visited)}
-        figures.update(benches[name](folder, receiver, result.code))
+        figures.update(figures_of(folder, receiver, result.code))
         figures["die_delvto_uv"] = same_die(folder) * 1e6
     except DataError as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -187,6 +187,24 @@ def noise_shares(table, groups, source="onoise_rsource"):
     return shares
 
 
+def modulus_margin(frequency, loop_gain):
+    """Least distance of loop gain T from -1 over the sweep, min |1 + T|.
+
+    Defined whether or not |T| crosses 1; a phase margin of 60 degrees at the
+    crossover is a distance of 1 there."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(frequency) < 2 or len(frequency) != len(loop_gain):
+        raise DataError("loop gain needs at least two points, one per frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise DataError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(loop_gain)):
+        raise DataError("loop gain is not finite")
+    if np.real(loop_gain[0]) <= 0:
+        raise DataError(f"loop gain {loop_gain[0]:.3g} at low frequency: not negative feedback")
+    return float(np.min(np.abs(1 + loop_gain)))
+
+
 # TRIM
 def best_code(codes, nf_db):
     """Code with the lowest NF; a tie goes to the code nearest mid-range."""

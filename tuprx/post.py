@@ -84,6 +84,10 @@ def lna(folder, model, code):
     receiver_noise = single(read_table(receiver_path), "inoise_spectrum", receiver_path)
     temp = corner("TEMP")
     nf_db = measure.noise_figure_db(noise, SOURCE_OHMS, temp)
+    loop_path = os.path.join(folder, "loop_replica.txt")
+    loop = read_table(loop_path)
+    replica_loop = column(loop, "loop", loop_path)
+    replica_margin = measure.modulus_margin(column(loop, "frequency", loop_path), replica_loop)
     margins_path = os.path.join(folder, "lna_margins.txt")
     margins = read_table(margins_path)
     shares_path = os.path.join(folder, "lna_shares.txt")
@@ -93,6 +97,8 @@ def lna(folder, model, code):
         "nf_db": nf_db,
         "rx_dsb_nf_db": measure.noise_figure_db(receiver_noise, SOURCE_OHMS, temp),
         "model_nf_db": model.lna_nf_db(code),
+        "replica_modulus_margin": replica_margin,
+        "replica_peak_loop_gain": float(np.max(np.abs(replica_loop))),
         "m3_sat_margin": single(margins, "m3_sat_margin", margins_path),
         "m4_sat_margin": single(margins, "m4_sat_margin", margins_path),
         **{f"share_{name}_pct": 100 * value for name, value in shares.items()},
