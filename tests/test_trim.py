@@ -94,7 +94,7 @@ def test_pick_known_code(name, tolerance_db, code):
 
 
 def test_pick_middle_details():
-    result = pick_log(CASES / "tester_minimum_middle.txt")
+    result = pick_log(CASES / "tester_minimum_middle.txt", 0.1)
     # NF 4.400 dB at 19; 4.472 at 15 is inside 0.1 dB, 4.513 at 14 is not.
     assert result.nf_db == pytest.approx(4.472, abs=2e-3)
     assert result.visited[:2] == [11, 19]
@@ -111,8 +111,9 @@ def test_nf_exactly_at_tolerance_is_within():
 
 
 def test_pick_default_tolerance():
-    assert trim.TOLERANCE_DB == 0.1
-    assert pick_log(CASES / "tester_minimum_middle.txt", trim.TOLERANCE_DB).code == 15
+    # NF 4.400 dB at 19; 4.688 at 11 is inside 0.3 dB, 4.765 at 10 is not.
+    assert trim.TOLERANCE_DB == 0.3
+    assert pick_log(CASES / "tester_minimum_middle.txt").code == 11
 
 
 # NEAR TIES
@@ -264,6 +265,10 @@ def test_missing_measurement_fails():
     path = CASES / "tester_missing_code.txt"
     assert 13 not in trim.read_tester_log(path)
     with pytest.raises(DataError, match="no measurement at code 13"):
+        pick_log(path, 0.1)
+    # At the default tolerance the search asks for code 10 on the same curve.
+    path = CASES / "tester_missing_code_10.txt"
+    with pytest.raises(DataError, match="no measurement at code 10"):
         pick_log(path)
 
 
@@ -302,12 +307,12 @@ def test_empty_log_fails(tmp_path):
 def test_command_line_prints_pick(capsys):
     assert trim.main(["trim", str(CASES / "tester_minimum_middle.txt")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "code = 15"
-    assert lines[1].startswith("nf_db = 4.47")
-    assert lines[2] == "visited = 11,19,24,16,21,18,20,15,13,14"
+    assert lines[0] == "code = 11"
+    assert lines[1].startswith("nf_db = 4.68")
+    assert lines[2] == "visited = 11,19,24,16,21,18,7,9,10"
 
 
-@pytest.mark.parametrize("name", ["tester_missing_code.txt", "tester_garbled_number.txt", "none.txt"])
+@pytest.mark.parametrize("name", ["tester_missing_code_10.txt", "tester_garbled_number.txt", "none.txt"])
 def test_command_line_refuses(name, capsys):
     assert trim.main(["trim", str(CASES / name)]) == 1
     captured = capsys.readouterr()

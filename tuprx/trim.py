@@ -7,7 +7,7 @@ from .wrdata import DataError
 
 CODES = 32
 BUDGET = 10
-TOLERANCE_DB = 0.1
+TOLERANCE_DB = 0.3
 SOURCE_OHMS = 50.0
 HEADER = ["code", "gain_db", "noise_nv"]
 
