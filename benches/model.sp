@@ -53,10 +53,11 @@ echo "die_delvto $&@m.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > model_die.
 
 * LNA AT THREE CODES
 * model_lna.txt, a line a code: supply current; at 1 GHz the output noise at
-* v(o1, o2) and the source's share of it, in V^2/Hz; the short-circuit
-* transadmittance (i_p - i_n) / 2 over v(rfin); and the real part of the
-* output impedance through the switches at 1, 3 and 5 GHz.
-echo "code supply noise source y21_real y21_imag zs1 zs3 zs5" > model_lna.txt
+* v(o1, o2) and the source's share of it, in V^2/Hz; and the short-circuit
+* transadmittance (i_p - i_n) / 2 over v(rfin). model_zs_CODE.txt: the
+* output impedance through the switches at the first, third and fifth LO
+* harmonic.
+echo "code supply noise source y21_real y21_imag" > model_lna.txt
 foreach code 4 16 28
   let bit0 = $supply * (floor($code / 1) - 2 * floor($code / 2))
   let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
@@ -87,14 +88,12 @@ foreach code 4 16 28
   alter @vlink_p[acmag] = 0.5
   alter @vlink_n[acmag] = 0.5
   alter @vlink_n[acphase] = 180
-  ac lin 3 1e9 5e9
-  let zs = real(-1 / ((i(vlink_p) - i(vlink_n)) / 2))
-  let zs1 = zs[0]
-  let zs3 = zs[1]
-  let zs5 = zs[2]
-  echo "$code $current $noise $source $y21 $&zs1 $&zs3 $&zs5" >> model_lna.txt
+  ac lin 3 990e6 4950e6
+  let zs = -1 / ((i(vlink_p) - i(vlink_n)) / 2)
+  wrdata model_zs_{$code}.txt zs
+  echo "$code $current $noise $source $y21" >> model_lna.txt
   if $code = 16
-    let load = 8 / pi^2 * zs1
+    let load = 8 / pi^2 * (mag(zs[0]) + mag(zs[1]) / 9 + mag(zs[2]) / 25)
     set load = "$&load"
   end
   alter vsrc ac = 1
@@ -110,8 +109,8 @@ end
 * Both switches off, so the TIA stands alone. model_tia.txt: its differential
 * input impedance and transimpedance against frequency, per unit of current
 * into tia_p and out of tia_n. model_tia_noise.txt: its output noise at the
-* IF in V/sqrt(Hz), loaded by 8 / pi^2 of the LNA's resistance at 1 GHz,
-* which is about what it sees through the mixer, at code 16.
+* IF in V/sqrt(Hz), loaded by a noiseless resistor of the LNA's impedance as
+* it sees it through the mixer (the model's Zs', at code 16).
 alter vlop dc = 0
 alter iinj_p ac = 1
 alter iinj_n ac = 1

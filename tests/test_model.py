@@ -20,7 +20,8 @@ def receiver(**changes):
     source = referred / share
     values = dict(
         codes=codes, current=current, noise=source + excess, source=source,
-        y21=np.array([30e-3, 35e-3, 40e-3]) + 0j, zs=np.tile([180.0, 70.0, 45.0], (3, 1)),
+        y21=np.array([30e-3, 35e-3, 40e-3]) + 0j,
+        zs_frequency=np.array([990e6, 2970e6, 4950e6]), zs=np.tile([180.0 - 135j, 70.0 - 240j, 45.0 - 200j], (3, 1)),
         frequency=np.array([1e6, 10e6, 100e6]), zin=np.array([40.0, 100.0 + 100j, 400.0]),
         zt=np.array([4800.0, 4400.0 - 1000j, 1800.0]), tia_noise=50e-9, temp_c=27.0)
     values.update(changes)
@@ -37,8 +38,9 @@ def test_lna_nf_follows_its_equation():
 
 def test_gain_by_hand():
     r = receiver()
-    # Zs' = 180 * 8 / pi^2 + 70 * 8 / (3 pi)^2 + 45 * 8 / (5 pi)^2; y21 35 mS at code 16.
-    zs = 180 * 8 / math.pi**2 + 70 * 8 / (3 * math.pi) ** 2 + 45 * 8 / (5 * math.pi) ** 2
+    # Zs' = 225 * 8 / pi^2 + 250 * 8 / (3 pi)^2 + 205 * 8 / (5 pi)^2 (magnitudes); y21 35 mS at code 16.
+    zs = 225 * 8 / math.pi**2 + 250 * 8 / (3 * math.pi) ** 2 + 205 * 8 / (5 * math.pi) ** 2
+    assert r.source_resistance(16) == pytest.approx(zs, rel=1e-9)
     expected = 2 / math.pi * 35e-3 * abs(4400 - 1000j) * zs / abs(zs + 100 + 100j)
     assert r.gain(16) == pytest.approx(expected, rel=1e-9)
     assert r.gain_db(16) == pytest.approx(20 * math.log10(expected), rel=1e-9)
@@ -68,6 +70,7 @@ def test_quiet_tia_trim_tracks_the_lna():
     dict(tia_noise=float("nan")),
     dict(temp_c=-300.0),
     dict(frequency=np.array([1e6, 1e6, 100e6])),
+    dict(zs_frequency=np.array([990e6, 990e6, 4950e6])),
 ])
 def test_bad_block_runs_fail(changes):
     with pytest.raises(DataError):
@@ -77,6 +80,11 @@ def test_bad_block_runs_fail(changes):
 def test_frequency_outside_tia_run_fails():
     with pytest.raises(DataError):
         receiver().gain(16, 1e9)
+
+
+def test_lo_harmonic_missing_fails():
+    with pytest.raises(DataError, match="not one of the run's frequencies"):
+        receiver(zs_frequency=np.array([990e6, 2970e6, 5000e6])).gain(16)
 
 
 def test_missing_block_run_fails(tmp_path):

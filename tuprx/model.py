@@ -8,6 +8,7 @@ from .wrdata import DataError, column, read_table
 
 SOURCE_OHMS = 50.0
 IF_HZ = 10e6
+LO_HZ = 990e6
 HARMONICS = (1, 3, 5)
 
 
@@ -27,6 +28,21 @@ def _through(x, y, name):
     return np.polyfit(x, y, 2)
 
 
+def _grid(frequency, name):
+    frequency = _finite(f"{name} frequencies", np.asarray(frequency, dtype=float))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise DataError(f"{name}: frequencies must be positive and rising")
+    return frequency
+
+
+def _at(grid, values, frequency):
+    """Value at one of the run's frequencies."""
+    found = np.nonzero(np.isclose(grid, frequency, rtol=1e-9))[0]
+    if len(found) != 1:
+        raise DataError(f"{frequency} Hz is not one of the run's frequencies ({', '.join(f'{f:g}' for f in grid)})")
+    return values[found[0]]
+
+
 @dataclass
 class Receiver:
     """The receiver's equations, with their parameters from block runs at three codes.
@@ -39,9 +55,13 @@ class Receiver:
         F(I) = (N - D + D T0/T) / (D T0/T).
     The short-circuit transadmittance y21(I) = i_d / v(rfin) is linear in gm2.
 
-    Mixer: the baseband sees the real part of the LNA's output impedance at
-    each odd LO harmonic, weighted 8 / (n pi)^2, and the RF current converts
-    with 2 / pi. TIA: its input impedance Zin(f) and transimpedance Zt(f).
+    Mixer: the RF current converts with 2 / pi, and the baseband sees the
+    LNA's output impedance at each odd LO harmonic, weighted 8 / (n pi)^2.
+    We take its magnitude, not its real part: the RF node's capacitance
+    carries charge across the switching instants, so the mixer samples in
+    part (see the model's attempt notes). TIA: input impedance Zin(f) and
+    transimpedance Zt(f).
+        Zs' = sum_n 8 / (n pi)^2 |Zs(n f_LO)|
         G(f) = 2/pi |y21| |Zt(f)| Zs' / |Zs' + Zin(f)|
     IF noise: the LNA's input noise in both sidebands through G, and the TIA's
     own output noise with the LNA as its source:
@@ -53,6 +73,7 @@ class Receiver:
     noise: np.ndarray
     source: np.ndarray
     y21: np.ndarray
+    zs_frequency: np.ndarray
     zs: np.ndarray
     frequency: np.ndarray
     zin: np.ndarray
@@ -72,8 +93,8 @@ class Receiver:
         self._signal = _through(self.current, referred, "source noise")
         self._noise = _through(self.current, self.noise - self.source + referred, "output noise")
         self._y21 = _through(self.current, self.y21, "transadmittance")
-        weights = np.array([8 / (n * math.pi) ** 2 for n in HARMONICS])
-        self._zs = _through(self.current, np.asarray(self.zs) @ weights, "LNA resistance")
+        self._zs = _through(self.current, _finite("LNA output impedance", np.asarray(self.zs)), "LNA output impedance")
+        self._zs_frequency = _grid(self.zs_frequency, "LNA output impedance")
         order = np.argsort(self.frequency)
         if np.any(np.diff(self.frequency[order]) <= 0):
             raise DataError("TIA frequencies repeat")
@@ -102,13 +123,15 @@ class Receiver:
             return np.interp(frequency, self._frequency, values.real) + 1j * np.interp(frequency, self._frequency, values.imag)
         return at(self._zin), at(self._zt)
 
+    def source_resistance(self, code):
+        """Zs', the LNA's output impedance as the TIA sees it through the mixer."""
+        zs = np.polyval(self._zs, self.supply(code))
+        return sum(8 / (n * math.pi) ** 2 * abs(_at(self._zs_frequency, zs, n * LO_HZ)) for n in HARMONICS)
+
     def gain(self, code, frequency=IF_HZ):
-        current = self.supply(code)
         zin, zt = self._tia(frequency)
-        resistance = float(np.polyval(self._zs, current))
-        if resistance <= 0:
-            raise DataError(f"LNA resistance {resistance} ohm at code {code} is not positive")
-        y21 = complex(np.polyval(self._y21, current))
+        resistance = self.source_resistance(code)
+        y21 = complex(np.polyval(self._y21, self.supply(code)))
         return 2 / math.pi * abs(y21) * abs(zt) * resistance / abs(resistance + zin)
 
     def gain_db(self, code, frequency=IF_HZ):
@@ -129,6 +152,15 @@ def from_runs(folder, temp_c):
     """Receiver from the block runs of benches/model.sp in folder."""
     path = f"{folder}/model_lna.txt"
     lna = read_table(path)
+    codes = column(lna, "code", path)
+    sweeps = []
+    for code in codes:
+        sweep_path = f"{folder}/model_zs_{int(round(code))}.txt"
+        sweeps.append(read_table(sweep_path))
+        zs_frequency = column(sweeps[-1], "frequency", sweep_path)
+        if not np.array_equal(zs_frequency, column(sweeps[0], "frequency", sweep_path)):
+            raise DataError(f"{sweep_path}: frequencies differ from the other codes'")
+
     tia_path = f"{folder}/model_tia.txt"
     tia = read_table(tia_path)
     noise_path = f"{folder}/model_tia_noise.txt"
@@ -136,15 +168,17 @@ def from_runs(folder, temp_c):
     if len(tia_noise) != 1:
         raise DataError(f"{noise_path}: expected one noise value")
     return Receiver(
-        codes=column(lna, "code", path),
+        codes=codes,
         current=column(lna, "supply", path),
         noise=column(lna, "noise", path),
         source=column(lna, "source", path),
         y21=column(lna, "y21_real", path) + 1j * column(lna, "y21_imag", path),
-        zs=np.column_stack([column(lna, name, path) for name in ("zs1", "zs3", "zs5")]),
+        zs_frequency=zs_frequency,
+        zs=np.array([column(sweep, "zs") for sweep in sweeps]),
         frequency=column(tia, "frequency", tia_path),
         zin=column(tia, "zin", tia_path),
         zt=column(tia, "zt", tia_path),
+
         tia_noise=float(tia_noise[0]),
         temp_c=temp_c,
     )
