@@ -3,7 +3,7 @@ LEAVES := lna trim_dac mixer ota bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lna_probe.spice
 PYTHON ?= python3
 
-.PHONY: all netlists test receiver signoff crossings clean
+.PHONY: all netlists test receiver signoff crossings layout clean
 
 all: netlists
 
@@ -34,6 +34,31 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic draws each cell from its script, run from here into build/layout;
+# rf_core's script writes its GDS too. KLayout plots the core.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/netlist/rf_core.spice build/layout/rf_core.gds doc/rf_core_layout.png
+
+# rf_core's schematic for LVS: its leaves, then the core, in one file
+build/netlist/rf_core.spice: build/netlist/lna.spice build/netlist/trim_dac.spice \
+  build/netlist/mixer.spice spice/rf_core.spice
+	cat $^ > $@
+
+build/layout/%.mag: layout/%.tcl
+	rm -f $@
+	$(MAGIC) $< < /dev/null
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+build/layout/rf_core.mag: build/layout/lna.mag build/layout/trim_dac.mag build/layout/mixer.mag
+
+build/layout/rf_core.gds: build/layout/rf_core.mag
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+doc/rf_core_layout.png: build/layout/rf_core.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
 
 # CROSSINGS
 # Outside CI: each block's shortest bench once at the corner crossings that

@@ -2,10 +2,4 @@
 xlna vdd vss rfin o1 o2 ibcg idac enable disable lna
 xdac vdd vss trim0 trim1 trim2 trim3 trim4 idac_ref idac enable disable trim_dac
 xmixer vss o1 o2 lop lon inp inn disable mixer
-
-* ESTIMATED WIRE LOADS
-* Plain capacitors until the core is drawn and extracted.
-cwire_o1 o1 vss 40f
-cwire_o2 o2 vss 40f
-cwire_idac idac vss 30f
 .ends rf_core

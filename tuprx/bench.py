@@ -85,6 +85,23 @@ def same_die(folder):
     return values["bench_die.txt"]
 
 
+def check_load_copies():
+    """The lna bench's copies of M3 and M4 must have the schematic's sizes."""
+    def sizes(text, names):
+        found = {}
+        for name in names:
+            line = re.search(rf"^{name}\s.*$", text, re.M | re.I)
+            if not line:
+                raise DataError(f"no {name} to compare")
+            found[name] = tuple(re.search(rf"\b{key}=([0-9.]+)", line.group(0), re.I).group(1) for key in ("L", "W", "nf"))
+        return found
+    schematic = sizes((ROOT / "build" / "netlist" / "lna.spice").read_text(), ["XM3", "XM4"])
+    copies = sizes((ROOT / "benches" / "lna.sp").read_text(), ["xsat3", "xsat4"])
+    for device, copy in (("XM3", "xsat3"), ("XM4", "xsat4")):
+        if tuple(map(float, schematic[device])) != tuple(map(float, copies[copy])):
+            raise DataError(f"{copy} in the lna bench is L, W, nf = {copies[copy]}, {device} is {schematic[device]}")
+
+
 # TRIM AT THIS CORNER
 def trimmed(folder):
     """Model from the block runs, then the production procedure on its tester readings."""
@@ -110,6 +127,8 @@ def main(argv):
     name = argv[1]
     folder = environment("DIR")
     try:
+        if name == "lna":
+            check_load_copies()
         receiver, result = trimmed(folder)
         decks, figures_of = BENCHES[name]
         for deck in decks:

@@ -11,15 +11,58 @@ IF_HZ = 10e6
 SOURCE_OHMS = 50.0
 
 # LNA NOISE SHARES
-# Devices of the LNA by instance path; the source's own share is the rest's
-# complement and is not printed.
+# The LNA's devices found by their nets, so that a drawn core, whose devices
+# are renumbered finger by finger, is read like the schematic. The lna bench
+# places the macro as x1.
 SHARES = {
-    "m1": ["xlna.xm1."],
-    "m2": ["xlna.xm2."],
-    "loads": ["xlna.xm3.", "xlna.xm4."],
-    "sink": ["xlna.xr2."],
+    "m1": lambda kind, gate, ends, nets: kind == "nfet" and ends == {nets["o1"], nets["s"]},
+    "m2": lambda kind, gate, ends, nets: kind == "nfet" and gate == nets["g2"] and ends == {nets["o2"], "vss"},
+    "loads": lambda kind, gate, ends, nets: kind == "pfet" and gate == "vss" and ends in ({nets["o1"], "vdd"}, {nets["o2"], "vdd"}),
+    "sink": lambda kind, gate, ends, nets: kind == "res" and ends == {"vss", nets["s"]},
 }
-SOURCE_NOISE = "onoise_rsource"
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit in a netlist, by its name."""
+    cells, body = {}, None
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            body = cells.setdefault(words[1], [])
+        elif words[:1] == [".ends"]:
+            body = None
+        elif body is not None and words and words[0][0] == "x":
+            body.append(words)
+    return cells
+
+
+def lna_groups(text):
+    """Instance-path prefixes of the LNA's noise groups, in a schematic or a drawn core."""
+    cells = subcircuits(text)
+    if "lna" in cells:
+        body, prefix = cells["lna"], "x1.xcore.xlna."
+        nets = {"s": "s", "g2": "g2", "o1": "o1", "o2": "o2"}
+    elif "rf_core" in cells:
+        body, prefix = cells["rf_core"], "x1.xcore."
+        nets = {"s": "xlna_s", "g2": "xlna_g2", "o1": "o1", "o2": "o2"}
+    else:
+        raise DataError("the netlist holds neither lna nor rf_core")
+    groups = {name: [] for name in SHARES}
+    for words in body:
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        nodes, device = words[1:model], words[model]
+        if "res_high_po" in device and len(nodes) == 3:
+            kind, gate, ends = "res", None, set(nodes[:2])
+        elif ("nfet_01v8" in device or "pfet_01v8" in device) and len(nodes) == 4:
+            kind, gate, ends = device[14:18], nodes[1], {nodes[0], nodes[2]}
+        else:
+            continue
+        for name, test in SHARES.items():
+            if test(kind, gate, ends, nets):
+                groups[name].append(f"{prefix}{words[0]}.")
+    return groups
 
 # RECEIVER TRANSIENT WINDOWS
 EDGE_AFTER = 40e-9
@@ -91,7 +134,9 @@ def lna(folder, model, code):
     margins_path = os.path.join(folder, "lna_margins.txt")
     margins = read_table(margins_path)
     shares_path = os.path.join(folder, "lna_shares.txt")
-    shares = measure.noise_shares(read_table(shares_path), SHARES)
+    with open(corner("NETLIST", str)) as handle:
+        groups = lna_groups(handle.read())
+    shares = measure.noise_shares(read_table(shares_path), groups)
     return {
         "s11_db": measure.s11_db(port),
         "nf_db": nf_db,

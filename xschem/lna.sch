@@ -15,9 +15,9 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=enable}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=disable}
 T {COMMON GATE} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=rfin}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=s}
-T {Cin 36 pF, 4.4 ohm at 1 GHz: S11 at ff_cold} 40 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=s}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rfin}
+T {Cin 36 pF, 4.4 ohm at 1 GHz: S11 at ff_cold; bottom plate on rfin, the low side} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M1 L=0.15 W=60 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,7 +32,7 @@ C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=s}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=vss}
 T {sink 330 ohm, F - 1 near Rs / R2} 540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=24 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 250 570 0 1 {name=l25 lab=g2}
 C {lab_pin.sym} 250 630 0 1 {name=l26 lab=vb2}
 C {lab_pin.sym} 230 600 0 0 {name=l27 lab=vss}
 T {1.4 kohm, R1 C1 16 ns} 290 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M2 L=0.15 W=700 nf=140 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M2 L=0.15 W=600 nf=120 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l28 lab=o2}
 C {lab_pin.sym} 480 600 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 520 630 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l31 lab=vss}
-T {gm2 near 80 mS at 5.1 mA; 800 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
+T {gm2 near 75 mS at 5 mA; with the drawn core, 700 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=60 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 770 630 0 1 {name=l34 lab=o2}
 C {lab_pin.sym} 770 600 0 1 {name=l35 lab=vdd}
 T {triode load; with the 6-unit DAC diode, 60 um centres the trim minimum} 810 580 0 0 0.2 0.2 {}
 T {CS REPLICA} 0 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
