@@ -26,10 +26,11 @@ build/netlist/lna_probe.spice: build/netlist/lna.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
-receiver: netlists
+receiver: netlists layout
 	signoff sim signoff/tuprx.toml receiver --corner tt
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/rf_core.toml
 	signoff run signoff/tuprx.toml
 
 clean:
@@ -66,6 +67,6 @@ doc/rf_core_layout.png: build/layout/rf_core.gds layout/plot.py
 # mixer and ota, receiver the bias.
 CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ss_hot_passives_low,ff_cold_passives_high,ff_hot_passives_high
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim benches/crossings.toml lna trim tia_loop receiver --corner $(CROSSINGS) --samples 0 \
 	  --out build/signoff/crossings

@@ -59,3 +59,53 @@ The plan was reviewed before design work by reading the specification, the plan 
      - serious
      - At 1 GHz the mixer side grounds both LNA outputs, so cancelling is not the floating-load condition. The CS current was raised to about 5.1 mA at code 16 and M4 narrowed to 67 um against M3 at 32 um, which puts the minimum at codes 13 to 27 at the corners and 23 to 29 in the mismatch run. Project rows hold the best code to 1..30 at every corner and sample.
      - trim bench: ``code``, rows ``trim_code_inside`` and ``trim_code_inside_mismatch``
+
+Review of the first cut
+-----------------------
+
+A review of the first cut on transistors, by reading its netlists, benches and pending list and by simulating the landed sources, found the cases below. Each row names the figure of the sign-off run that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - The power row is taken at the trimmed code, and at tt the NF minimum (code 25) costs 19.84 mW.
+     - serious
+     - CG current 1.74 mA with a 330 ohm sink, and a stated trim rule: the lowest code within 0.3 dB of the lowest receiver NF that the search finds. The OTA's noise at the IF still favours the top codes (receiver NF falls with gain), and the tolerance gives back 2.4 mW with no loss of LNA NF.
+     - receiver bench: ``power_mw`` at tt, at the picked ``code``
+   * - LNA NF 5.31 dB at ff_hot and 5.49 dB at the ff_hot low-supply crossing, before any drawn capacitance.
+     - serious
+     - Sink 250 to 330 ohm, M3 32 to 24 um, M4 67 to 60 um, the DAC diode 9 to 6 units (failure note on the trim minimum at ss_hot), and the low-noise OTA (failure note on the TIA's output noise). NF at the picked code is 0.4 to 0.6 dB lower at every corner.
+     - lna bench: ``nf_db`` and the shares ``share_m1_pct`` to ``share_rest_pct`` at every corner; crossings record
+   * - S11 -9.36 dB at ff_cold, 0.36 dB inside the row before Cin's bottom plate and the rfin wiring exist.
+     - serious
+     - Cin 27 to 36 pF, and the input conductance nearer 20 mS (CG current and sink above). The trimmed code at ff_cold is low, which helps too.
+     - lna bench: ``s11_db`` at ff_cold
+   * - The CS replica (M6, M7, M8, level shift through z) is a feedback loop with no stability shown.
+     - moderate
+     - The loop opened at M6's gate in a copy of the LNA schematic, by double injection. Its gain crosses 1 at some corners and not at others, so the row holds its least distance from -1.
+     - lna bench: ``replica_modulus_margin``, project row ``replica_stability``
+   * - ``make receiver`` ends with make's Error 1 because rows that need the model print nothing.
+     - moderate
+     - The receiver bench prints the model's gain and error; the stretch row iip3 still prints nothing until the rest of the model.
+     - ``make receiver`` exit status
+   * - LO products at the IF and the antenna port are not printed.
+     - moderate
+     - The receiver bench fits the LO fundamental on the IF and the second LO harmonic at rfin.
+     - receiver bench: ``lo_ripple_mv``, ``lo2_at_rfin_dbm``
+   * - The IF sits 2.4 dB down the TIA's roll-off at 10 MHz, and a model with the TIA as Rf || Cf misses the 1 dB agreement.
+     - moderate
+     - The model takes the TIA's input impedance and transimpedance against frequency from a block run. The loop gain at 10 MHz is unchanged: it also sets the TIA's noise gain.
+     - tia_loop bench: ``zin_10mhz_ohm``; receiver bench: ``model_error_db``
+   * - The sine fit interpolates onto 32 points an IF cycle, so LO ripple folds onto the grid.
+     - moderate
+     - The fit runs on the simulator's own time points with trapezoid weights, tested with a 20% ripple at 990 MHz.
+     - unit test ``test_fit_sine_if_amplitude_under_lo_ripple``
+   * - The receiver noise estimate leaves out the OTA's noise at the IF.
+     - moderate
+     - Found to be the receiver's largest noise source: the TIA sees the LNA's 142 ohm through the mixer, a noise gain of 35. The OTA was redesigned (output noise 125 to 40 nV/rtHz at tt), and the model carries the TIA's noise. The estimate itself is rebuilt with the rest of the model.
+     - the model's IF noise; failure note on the TIA's output noise
