@@ -22,6 +22,7 @@ def write_table(path, names, columns):
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "lna_schematic_devices.spice"))
 
 
 # TABLE READER
@@ -122,6 +123,26 @@ def test_lna_shares_missing_group_fail(tmp_path, corner):
     shares_table(tmp_path, 10.0, {"onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0, "onoise_rsource": 5.0})
     with pytest.raises(DataError, match="m2"):
         post.lna(str(tmp_path), Model(), 21)
+
+
+def test_lna_groups_of_schematic():
+    groups = post.lna_groups((CASES / "lna_schematic_devices.spice").read_text())
+    assert groups == {
+        "m1": ["x1.xcore.xlna.xm1."], "m2": ["x1.xcore.xlna.xm2."],
+        "loads": ["x1.xcore.xlna.xm3.", "x1.xcore.xlna.xm4."], "sink": ["x1.xcore.xlna.xr2."]}
+
+
+def test_lna_groups_of_drawn_core():
+    # Fingers in either orientation; the dummy, the switch, the replica and R3 stay out.
+    groups = post.lna_groups((CASES / "rf_core_drawn_devices.spice").read_text())
+    assert groups == {
+        "m1": ["x1.xcore.x3.", "x1.xcore.x18."], "m2": ["x1.xcore.x1.", "x1.xcore.x9."],
+        "loads": ["x1.xcore.x21.", "x1.xcore.x22."], "sink": ["x1.xcore.x431."]}
+
+
+def test_lna_groups_without_lna_fail():
+    with pytest.raises(DataError, match="neither lna nor rf_core"):
+        post.lna_groups(".subckt ota a b\n.ends\n")
 
 
 # TRIM
