@@ -48,7 +48,7 @@ build/netlist/rf_core.spice: build/netlist/lna.spice build/netlist/trim_dac.spic
   build/netlist/mixer.spice spice/rf_core.spice
 	cat $^ > $@
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	$(MAGIC) $< < /dev/null
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # SIZES
 # Widths are per finger; the netlist's W is finger width times fingers.
 set cap_unit 30                 ;# MIM unit side, um
@@ -43,13 +45,6 @@ set height 141.0
 set rail 4.0
 
 # DRAWING
-proc ongrid {v} {expr {round($v * 200) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [ongrid [expr {min($x0, $x1)}]] [ongrid [expr {min($y0, $y1)}]] \
-        [ongrid [expr {max($x0, $x1)}]] [ongrid [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 # A contact with its two layers grown around it
 array set layers {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}

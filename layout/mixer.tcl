@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # MIXER
 # Cell 115.5 x 63.7 um, origin at the lower left. Ports, um from the origin:
 #
@@ -59,21 +61,6 @@ array set pattern {A {a1 inp a2 inn} B {a2 inn a1 inp}}
 set rows {{A 0} {A 1} {B 0} {B 1}}
 
 # DRAWING
-proc ongrid {v} {expr {round($v * 200) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    set x0 [expr {$x0 + $::ox}]
-    set x1 [expr {$x1 + $::ox}]
-    set y0 [expr {$y0 + $::oy}]
-    set y1 [expr {$y1 + $::oy}]
-    box values [ongrid [expr {min($x0, $x1)}]] [ongrid [expr {min($y0, $y1)}]] \
-        [ongrid [expr {max($x0, $x1)}]] [ongrid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc patch {layer x y hx hy} {
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
 
 # One generator cell for each set of parameters, placed by its origin
 proc device {gencell x y orient args} {
@@ -100,11 +87,6 @@ proc via1 {x0 y0 x1 y1} {
 
 # Port label on a metal rectangle, numbered in the order of the subcircuit
 set ports {vss o1 o2 lop lon inp inn disable}
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make [expr {[lsearch $::ports $name] + 1}]
-}
 
 # Centre of switch row k, 0 at the top
 proc row_y {k} {
@@ -317,15 +299,7 @@ proc build {} {
     pin inn m3 [expr {$right - 0.4}] -$s1 $right -$s0
     pin disable m2 [expr {$xg - 0.15}] $bottom [expr {$xg + 0.15}] [expr {$bottom + 0.4}]
 
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    if {$x0 < 0 || $y0 < 0 || $x1 > $::width || $y1 > $::height} {
-        error "drawing ($x0 $y0 $x1 $y1) leaves the cell outline"
-    }
-    file mkdir build/layout
-    cd build/layout
-    writeall force
-    gds write mixer
+    write_cell mixer
 }
 
 if {[catch build problem]} {

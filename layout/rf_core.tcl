@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # PLACES
 # The lna on top, the trim_dac under the lna's idac pin, the mixer to the
 # right of the lna with its o1 on the lna's o1. Rails on met3: vss along
@@ -10,13 +12,6 @@ set disable_y 6.5
 set dac_y 8.0                   ;# bottom edge of the trim_dac
 
 # DRAWING
-proc ongrid {v} {expr {round($v * 200) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [ongrid [expr {min($x0, $x1)}]] [ongrid [expr {min($y0, $y1)}]] \
-        [ongrid [expr {max($x0, $x1)}]] [ongrid [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 array set layers {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
 array set cut {1 0.26 2 0.28 3 0.32 4 1.18}

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # TRIM_DAC
 # Cell 37.8 x 44.0 um, origin at the lower left. Ports, um from the origin:
 #
@@ -51,18 +53,8 @@ array set strap {gate0 4.9 gate1 11.9 gate2 18.9 gate3 25.9 gate4 32.9 idac_ref 
 set spines {1.5 2.5 35.3 36.3}  ;# met2 vdd spines left and right of the array
 
 # DRAWING
-proc ongrid {v} {expr {round($v * 200) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [ongrid [expr {min($x0, $x1)}]] [ongrid [expr {min($y0, $y1)}]] \
-        [ongrid [expr {max($x0, $x1)}]] [ongrid [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 # Rectangle of half sizes hx hy about x y
-proc patch {layer x y hx hy} {
-    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
 
 # One generator cell for each set of parameters, placed by its origin
 proc device {gencell x y args} {
@@ -121,11 +113,6 @@ proc tap_strip {kind x0 x1 yc r0 r1 h} {
 
 # Port label on a metal rectangle, numbered in the order of the subcircuit
 set ports {vdd vss trim0 trim1 trim2 trim3 trim4 idac_ref idac enable disable}
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make [expr {[lsearch $::ports $name] + 1}]
-}
 
 # COMMON CENTROID
 # Each group's units sit in point-symmetric pairs about the core centre.
@@ -436,15 +423,7 @@ proc build {} {
         pin $name m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
 
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    if {$x0 < 0 || $y0 < 0 || $x1 > $::width || $y1 > $::height} {
-        error "drawing ($x0 $y0 $x1 $y1) leaves the cell outline"
-    }
-    file mkdir build/layout
-    cd build/layout
-    writeall force
-    gds write trim_dac
+    write_cell trim_dac
 }
 
 if {[catch build problem]} {
