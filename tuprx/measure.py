@@ -134,14 +134,19 @@ def s11_db(port_voltage, emf=1.0):
     return 20 * math.log10(abs(reflection))
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees of loop gain T, closed loop A / (1 + T), at its first unity crossing."""
+def _loop(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if len(frequency) < 2 or len(frequency) != len(loop_gain):
         raise DataError("loop gain needs at least two points, one per frequency")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise DataError("frequencies must be positive and rising")
+    return frequency, loop_gain
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees of loop gain T, closed loop A / (1 + T), at its first unity crossing."""
+    frequency, loop_gain = _loop(frequency, loop_gain)
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 1:
@@ -192,12 +197,7 @@ def modulus_margin(frequency, loop_gain):
 
     Defined whether or not |T| crosses 1; a phase margin of 60 degrees at the
     crossover is a distance of 1 there."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if len(frequency) < 2 or len(frequency) != len(loop_gain):
-        raise DataError("loop gain needs at least two points, one per frequency")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise DataError("frequencies must be positive and rising")
+    frequency, loop_gain = _loop(frequency, loop_gain)
     if not np.all(np.isfinite(loop_gain)):
         raise DataError("loop gain is not finite")
     if np.real(loop_gain[0]) <= 0:
