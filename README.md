@@ -46,7 +46,7 @@ Trimmed code: 15 at tt, 4 at ss_cold, 18 at ss_hot, 3 at ff_cold, 16 at ff_hot, 
 
 The planted faults are caught: the OTA's Miller capacitors at a tenth (TIA phase margin), and in `signoff/rf_core.toml` a mixer switch pair with its LO phases swapped in the schematic and a crossed strip pattern in the mixer's layout script (both by LVS).
 
-The same benches at five corner crossings beyond the signed-off corners are recorded in `doc/crossings.md`.
+The same benches at five corner crossings beyond the signed-off corners are recorded in `doc/crossings.md`. Every row holds there, but the LNA NF at the fast, hot, low-supply crossing is 5.49 dB on the extracted core, 0.007 dB under its limit: the thinnest margin in the design.
 
 ## Running it
 
