@@ -40,3 +40,16 @@ proc write_cell {name} {
     writeall force
     gds write $name
 }
+
+# The generator's cell for one set of parameters, made once and then reused
+proc generated {gencell args} {
+    set key [list $gencell {*}$args]
+    if {![info exists ::defs($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$gencell probe {*}$args
+        set ::defs($key) [instance list celldef probe]
+        select cell probe
+        delete
+    }
+    return $::defs($key)
+}

@@ -64,18 +64,11 @@ set rows {{A 0} {A 1} {B 0} {B 1}}
 
 # One generator cell for each set of parameters, placed by its origin
 proc device {gencell x y orient args} {
-    set key [list $gencell {*}$args]
-    if {![info exists ::defs($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$gencell probe {*}$args
-        set ::defs($key) [instance list celldef probe]
-        select cell probe
-        delete
-    }
+    set def [generated $gencell {*}$args]
     set x [ongrid [expr {$x + $::ox}]]
     set y [ongrid [expr {$y + $::oy}]]
     box values $x $y $x $y
-    getcell $::defs($key) $orient child 0 0 parent ${x}um ${y}um
+    getcell $def $orient child 0 0 parent ${x}um ${y}um
     select clear
 }
 

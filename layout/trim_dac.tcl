@@ -54,20 +54,11 @@ set spines {1.5 2.5 35.3 36.3}  ;# met2 vdd spines left and right of the array
 
 # DRAWING
 
-# Rectangle of half sizes hx hy about x y
-
 # One generator cell for each set of parameters, placed by its origin
 proc device {gencell x y args} {
-    set key [list $gencell {*}$args]
-    if {![info exists ::defs($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$gencell probe {*}$args
-        set ::defs($key) [instance list celldef probe]
-        select cell probe
-        delete
-    }
+    set def [generated $gencell {*}$args]
     box values $x $y $x $y
-    getcell $::defs($key) child 0 0 parent ${x}um ${y}um
+    getcell $def child 0 0 parent ${x}um ${y}um
     select clear
 }
 
