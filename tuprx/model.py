@@ -160,7 +160,6 @@ def from_runs(folder, temp_c):
         zs_frequency = column(sweeps[-1], "frequency", sweep_path)
         if not np.array_equal(zs_frequency, column(sweeps[0], "frequency", sweep_path)):
             raise DataError(f"{sweep_path}: frequencies differ from the other codes'")
-
     tia_path = f"{folder}/model_tia.txt"
     tia = read_table(tia_path)
     noise_path = f"{folder}/model_tia_noise.txt"
@@ -178,7 +177,6 @@ def from_runs(folder, temp_c):
         frequency=column(tia, "frequency", tia_path),
         zin=column(tia, "zin", tia_path),
         zt=column(tia, "zt", tia_path),
-
         tia_noise=float(tia_noise[0]),
         temp_c=temp_c,
     )
