@@ -3,7 +3,7 @@ LEAVES := lna trim_dac mixer ota bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/lna_probe.spice
 PYTHON ?= python3
 
-.PHONY: all netlists test receiver signoff crossings layout clean
+.PHONY: all netlists test receiver signoff crossings compare datasheet layout clean
 
 all: netlists
 
@@ -70,3 +70,23 @@ CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ss_hot_passives_low,ff_cold_
 crossings: netlists layout
 	signoff sim benches/crossings.toml lna trim tia_loop receiver --corner $(CROSSINGS) --samples 0 \
 	  --out build/signoff/crossings
+
+# MODEL AGAINST TRANSISTORS
+# Outside CI, at tt: an IF sweep of one tone from 1 to 100 MHz and one
+# two-tone test on the whole receiver, each against the model at its code.
+COMPARE := roll_off_1mhz roll_off_5mhz roll_off_10mhz roll_off_20mhz roll_off_50mhz roll_off_100mhz two_tone
+
+compare: netlists layout
+	signoff sim benches/compare.toml $(COMPARE) --corner tt -j 7 --out build/signoff/compare
+
+# DATASHEET
+# Outside CI, after `make signoff` and `make compare`: the datasheet's plots and
+# generated tables from those runs' folders. Matplotlib only serves this.
+DOCVENV := build/venv-doc
+
+$(DOCVENV)/bin/python:
+	python3 -m venv $(DOCVENV)
+	$(DOCVENV)/bin/pip install -q --disable-pip-version-check numpy matplotlib
+
+datasheet: $(DOCVENV)/bin/python
+	$(DOCVENV)/bin/python -m tuprx.datasheet

@@ -62,7 +62,8 @@ echo "$&m3_margin $&m4_margin" >> lna_margins.txt
 
 * MATCH
 * s11.txt: frequency, real and imaginary v(rfin); S11 = 2 v(rfin) - 1.
-ac lin 1 1e9 1e9
+* 0.5 to 1.5 GHz in 25 MHz steps, for the datasheet; the row reads 1 GHz.
+ac lin 41 0.5e9 1.5e9
 wrdata s11.txt v(rfin)
 
 * LNA NOISE
@@ -72,15 +73,5 @@ wrdata s11.txt v(rfin)
 noise v(x1.xcore.o1, x1.xcore.o2) vsrc lin 1 1e9 1e9 1
 wrdata lna_noise.txt inoise_spectrum
 wrdata lna_shares.txt all
-
-* RECEIVER NOISE ESTIMATE
-* rx_noise.txt: frequency, inoise_spectrum in V/sqrt(Hz) at the TIA inputs
-* v(inp, inn), referred to the EMF of vsrc, LO held. The estimate is
-* F_dsb = (inoise^2 - 4kTRs + 4k290Rs) / (4k290Rs). Signal and noise both
-* come in two sidebands, so the held-LO ratio stands for the DSB one. It
-* counts the LNA, the closed switches and the OTA's input noise at 1 GHz,
-* and leaves out the OTA's noise at the IF and what LO harmonics fold in.
-noise v(x1.inp, x1.inn) vsrc lin 1 1e9 1e9
-wrdata rx_noise.txt inoise_spectrum
 .endc
 .end

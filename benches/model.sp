@@ -4,20 +4,9 @@ tuprx model block runs
 .include $ROOT/spice/tuprx.spice
 .include $ROOT/benches/fixture.spice
 
-* The macro opened between core and TIA: the core's outputs reach the TIA
-* through vlink, and cshort can short the TIA side at RF. The blocks keep
-* the macro's order, so a mismatch sample is the same die as in the macro.
 .param trim_code=16
 
-* MACRO, OPENED
-xcore vdd 0 rfin lop lon core_p core_n trim0 trim1 trim2 trim3 trim4 ibcg idac_ref enable disable rf_core
-xtia vdd 0 tia_p tia_n ifp ifn vcm iota enable disable tia
-xbias vdd 0 iref en enable disable ibcg idac_ref iota vcm bias
-xwiring 0 tia_p tia_n ifp ifn ibcg idac_ref iota vcm enable disable tuprx_wiring
-vlink_p core_p tia_p dc 0 ac 0
-vlink_n core_n tia_n dc 0 ac 0
-cshort_p tia_p 0 1e-21
-cshort_n tia_n 0 1e-21
+.include $ROOT/benches/opened.spice
 
 * ANTENNA
 vsrc source 0 dc 0 ac 1
@@ -28,10 +17,6 @@ vlop lop_source 0 {vdd}
 vlon lon_source 0 0
 rlop lop_source lop 50
 rlon lon_source lon 50
-
-* ENABLE
-ven en_source 0 {vdd}
-ren en_source en 1k
 
 * TIA DRIVE AND SOURCE LOAD
 * A differential current into the TIA, and a noiseless resistor for the
@@ -53,11 +38,11 @@ echo "die_delvto $&@m.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > model_die.
 
 * LNA AT THREE CODES
 * model_lna.txt, a line a code: supply current; at 1 GHz the output noise at
-* v(o1, o2) and the source's share of it, in V^2/Hz; and the short-circuit
-* transadmittance (i_p - i_n) / 2 over v(rfin). model_zs_CODE.txt: the
-* output impedance through the switches at the first, third and fifth LO
-* harmonic.
-echo "code supply noise source y21_real y21_imag" > model_lna.txt
+* v(o1, o2) and the source's share of it, in V^2/Hz. model_y21_CODE.txt: the
+* short-circuit transadmittance (i_p - i_n) / 2 over v(rfin) from 980 to
+* 1090 MHz, the tones of IFs up to 100 MHz. model_zs_CODE.txt: the output
+* impedance through the switches at the first, third and fifth LO harmonic.
+echo "code supply noise source" > model_lna.txt
 foreach code 4 16 28
   let bit0 = $supply * (floor($code / 1) - 2 * floor($code / 2))
   let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
@@ -79,11 +64,9 @@ foreach code 4 16 28
   set source = "$&source"
   alter cshort_p = 1
   alter cshort_n = 1
-  ac lin 1 1e9 1e9
+  ac lin 23 980e6 1090e6
   let y21 = (i(vlink_p) - i(vlink_n)) / 2 / v(rfin)
-  let y21_real = real(y21)
-  let y21_imag = imag(y21)
-  set y21 = "$&y21_real $&y21_imag"
+  wrdata model_y21_{$code}.txt y21
   alter vsrc ac = 0
   alter @vlink_p[acmag] = 0.5
   alter @vlink_n[acmag] = 0.5
@@ -91,7 +74,7 @@ foreach code 4 16 28
   ac lin 3 990e6 4950e6
   let zs = -1 / ((i(vlink_p) - i(vlink_n)) / 2)
   wrdata model_zs_{$code}.txt zs
-  echo "$code $current $noise $source $y21" >> model_lna.txt
+  echo "$code $current $noise $source" >> model_lna.txt
   if $code = 16
     let load = 8 / pi^2 * (mag(zs[0]) + mag(zs[1]) / 9 + mag(zs[2]) / 25)
     set load = "$&load"
@@ -114,7 +97,7 @@ end
 alter vlop dc = 0
 alter iinj_p ac = 1
 alter iinj_n ac = 1
-ac dec 20 1e6 1e8
+ac dec 20 0.5e6 200e6
 let zin = v(tia_p) - v(tia_n)
 let zt = v(ifp) - v(ifn)
 wrdata model_tia.txt zin zt

@@ -21,7 +21,7 @@ def netlist(folder, cells):
 
 def test_compose_keeps_title_and_sets_code(signoff, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["lna", "trim_dac", "mixer", "ota", "bias"])))
-    deck = bench.compose("lna.sp", signoff, code=7).read_text().splitlines()
+    deck = bench.compose("lna.sp", signoff, {"trim_code": 7}).read_text().splitlines()
     assert deck[0] == "tuprx lna noise and match, LO held"
     assert deck[1] == f".include {signoff / 'header.spice'}"
     assert ".param trim_code=7" in deck
@@ -36,6 +36,21 @@ def test_compose_drops_a_level_the_netlist_holds(signoff, monkeypatch):
     assert "rf_core.spice" not in deck
     assert "tia.spice" in deck
     assert ".param trim_code=16" in deck
+
+
+def test_compose_sets_every_parameter(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["rf_core", "ota", "bias"])))
+    deck = bench.compose("model_tia_two_tone.sp", signoff, {"trim_code": 9, "tia_tone": 7.25e-5, "tia_source": 151.5})
+    lines = deck.read_text().splitlines()
+    assert ".param trim_code=9" in lines
+    assert ".param tia_tone=7.25e-05" in lines
+    assert ".param tia_source=151.5" in lines
+
+
+def test_compose_unknown_parameter_fails(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(signoff, ["rf_core", "ota", "bias"])))
+    with pytest.raises(DataError, match="no .param front_emf"):
+        bench.compose("lna.sp", signoff, {"trim_code": 9, "front_emf": 0.02})
 
 
 def test_compose_without_signoff_fails(tmp_path, monkeypatch):
@@ -54,6 +69,14 @@ def test_different_dies_fail(tmp_path):
     (tmp_path / "model_die.txt").write_text("die_delvto -9.010245445e-05\n")
     (tmp_path / "bench_die.txt").write_text("die_delvto 2.1e-04\n")
     with pytest.raises(DataError, match="different dies"):
+        bench.same_die(tmp_path)
+
+
+def test_another_run_on_another_die_fails(tmp_path):
+    for name in ("model_die.txt", "bench_die.txt"):
+        (tmp_path / name).write_text("die_delvto -9.010245445e-05\n")
+    (tmp_path / "front_die.txt").write_text("die_delvto 0\n")
+    with pytest.raises(DataError, match="front_die.txt"):
         bench.same_die(tmp_path)
 
 

@@ -68,6 +68,45 @@ def test_fit_sine_time_out_of_order_fails():
         measure.fit_sine(t, np.zeros(4), 1e9, 0, 3e-9)
 
 
+def test_fit_tones_weak_product_beside_strong_tones():
+    # Two 0.2 V tones at 10 and 11 MHz and 60 dB down products at 9 and 12 MHz.
+    t = ragged_time(1.3e-6, 0.2e-9)
+    y = 0.2 * np.sin(2 * np.pi * 10e6 * t) + 0.2 * np.cos(2 * np.pi * 11e6 * t + 0.3)
+    y += 0.2e-3 * np.sin(2 * np.pi * 9e6 * t + 1.0) + 0.1e-3 * np.sin(2 * np.pi * 12e6 * t) + 0.01
+    found = measure.fit_tones(t, y, [10e6, 11e6, 9e6, 12e6], 0.3e-6, 1.3e-6)
+    assert found == pytest.approx([0.2, 0.2, 0.2e-3, 0.1e-3], rel=0.005)
+
+
+def test_fit_tones_repeated_frequency_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(DataError, match="repeat"):
+        measure.fit_tones(t, np.zeros_like(t), [10e6, 10e6], 0, 1e-6)
+
+
+def test_fit_tones_no_frequency_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(DataError):
+        measure.fit_tones(t, np.zeros_like(t), [], 0, 1e-6)
+
+
+# THIRD-ORDER INTERCEPT
+def test_intercept_by_hand():
+    # 10 mV a tone, tones 1 V, products 1 mV: 60 dB down, intercept 30 dB above the tone.
+    assert measure.intercept(10e-3, [1.0, 1.0], [1e-3, 1e-3]) == pytest.approx(10e-3 * math.sqrt(1000), rel=1e-12)
+
+
+@pytest.mark.parametrize("fundamental,product", [([1.0, 0.9], [1e-3, 2e-3]), ([0.9, 1.0], [2e-3, 1e-3])])
+def test_intercept_takes_the_worse_side_in_either_order(fundamental, product):
+    assert measure.intercept(10e-3, fundamental, product) == pytest.approx(10e-3 * math.sqrt(0.9 / 2e-3), rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(10e-3, [1.0, 1.0], [0.0, 1e-3]), (0.0, [1.0, 1.0], [1e-3, 1e-3]),
+                                    (10e-3, [1.0], [1e-3, 1e-3]), (10e-3, [1.0, float("nan")], [1e-3, 1e-3])])
+def test_intercept_bad_amplitudes_fail(values):
+    with pytest.raises(DataError):
+        measure.intercept(*values)
+
+
 # CYCLE AVERAGE
 def test_cycle_average_removes_ripple():
     period = 1 / 990e6

@@ -46,10 +46,17 @@ def test_read_table_missing_file_fails(tmp_path):
 
 
 class Model:
-    """Stands in for the receiver model: a fixed gain and an LNA NF that is a parabola in code."""
+    """Stands in for the receiver model: a gain falling 0.1 dB a MHz of IF from
+    29.5 dB at 10 MHz, an LNA NF that is a parabola in code, and a TIA noise
+    that adds 2 to a DSB noise factor at a gain of 30."""
 
-    def gain_db(self, code):
-        return 29.5
+    tia_noise = math.sqrt(2 * 2 * 30**2 * K * 290 * 50)
+
+    def gain_db(self, code, frequency=10e6):
+        return 29.5 - 0.1 * (frequency / 1e6 - 10)
+
+    def gain(self, code, frequency=10e6):
+        return 30.0
 
     def lna_nf_db(self, code):
         return 3.0 + 0.001 * (code - 21) ** 2
@@ -65,10 +72,9 @@ def lna_case(folder):
     source = 4 * K * 290 * 50
     # T = 27 C: the source is at 300.15 K, the amplifier adds 1.0 of 290 K noise.
     inoise = math.sqrt(4 * K * 300.15 * 50 + source)
-    write_table(folder / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [2 / 3], [0.0]])
+    # Matched but at 1 GHz, where v(rfin) is 2/3 of the EMF.
+    write_table(folder / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[0.975e9, 1e9, 1.025e9], [0.5, 2 / 3, 0.5], [0.0] * 3])
     write_table(folder / "lna_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [inoise]])
-    receiver = math.sqrt(4 * K * 300.15 * 50 + 3 * source)
-    write_table(folder / "rx_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [receiver]])
     write_table(folder / "lna_margins.txt", ["m3_sat_margin", "m4_sat_margin"], [[2.5], [1.6]])
     # A loop gain of 3 with one pole at 1 MHz comes nearest -1 at high frequency: min |1 + T| = 1.
     frequency = np.logspace(3, 10, 141)
@@ -90,8 +96,9 @@ def lna_case(folder):
 
 def test_lna_figures(tmp_path, corner):
     lna_case(tmp_path)
-    figures = post.lna(str(tmp_path), Model(), 21)
+    figures = post.lna(str(tmp_path), Model(), 21, {})
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2))
+    # F 2 from the run and 2 from the TIA.
     assert figures["rx_dsb_nf_db"] == pytest.approx(10 * math.log10(4))
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
     assert figures["model_nf_db"] == pytest.approx(3.0)
@@ -105,24 +112,31 @@ def test_lna_figures(tmp_path, corner):
     assert figures["share_rest_pct"] == pytest.approx(9.0)
 
 
+def test_lna_s11_sweep_without_1ghz_fails(tmp_path, corner):
+    lna_case(tmp_path)
+    write_table(tmp_path / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[0.975e9, 1.025e9], [0.5, 0.5], [0.0, 0.0]])
+    with pytest.raises(DataError, match="1e.09 Hz"):
+        post.lna(str(tmp_path), Model(), 21, {})
+
+
 def test_lna_missing_noise_fails(tmp_path, corner):
     write_table(tmp_path / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[1e9], [0.5], [0.0]])
     with pytest.raises(DataError):
-        post.lna(str(tmp_path), Model(), 21)
+        post.lna(str(tmp_path), Model(), 21, {})
 
 
 def test_lna_shares_without_devices_fail(tmp_path, corner):
     lna_case(tmp_path)
     shares_table(tmp_path, 10.0, {"onoise_rsource": 5.0})
     with pytest.raises(DataError, match="no device noise"):
-        post.lna(str(tmp_path), Model(), 21)
+        post.lna(str(tmp_path), Model(), 21, {})
 
 
 def test_lna_shares_missing_group_fail(tmp_path, corner):
     lna_case(tmp_path)
     shares_table(tmp_path, 10.0, {"onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0, "onoise_rsource": 5.0})
     with pytest.raises(DataError, match="m2"):
-        post.lna(str(tmp_path), Model(), 21)
+        post.lna(str(tmp_path), Model(), 21, {})
 
 
 def test_lna_groups_of_schematic():
@@ -155,7 +169,7 @@ def trim_case(folder):
 
 def test_trim_figures(tmp_path, corner):
     trim_case(tmp_path)
-    figures = post.trim(str(tmp_path), Model(), 11)
+    figures = post.trim(str(tmp_path), Model(), 11, {})
     assert figures["best_code"] == 21
     assert figures["nf_best_db"] == pytest.approx(10 * math.log10(2.2))
     assert figures["nf_loss_db"] == pytest.approx(10 * math.log10(2.4 / 2.2))
@@ -167,21 +181,24 @@ def test_trim_figures(tmp_path, corner):
 
 def test_trim_loss_at_best_code_is_zero(tmp_path, corner):
     trim_case(tmp_path)
-    assert post.trim(str(tmp_path), Model(), 21)["nf_loss_db"] == 0
+    assert post.trim(str(tmp_path), Model(), 21, {})["nf_loss_db"] == 0
 
 
 def test_trim_missing_sweep_fails(tmp_path, corner):
     with pytest.raises(DataError):
-        post.trim(str(tmp_path), Model(), 21)
+        post.trim(str(tmp_path), Model(), 21, {})
 
 
 def test_trim_short_sweep_fails(tmp_path, corner):
     (tmp_path / "trim_noise.txt").write_text((CASES / "trim_missing_code.txt").read_text())
     with pytest.raises(DataError):
-        post.trim(str(tmp_path), Model(), 21)
+        post.trim(str(tmp_path), Model(), 21, {})
 
 
 # RECEIVER
+TWO_TONE = {"model_tia_two_tone.sp": {"tia_tone": 50e-6}}
+
+
 def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0):
     t = np.arange(0, 1.0e-6 + 2.5e-12, 5e-12)
     edge = 50e-9
@@ -197,10 +214,11 @@ def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0):
                 [t, rf, common + difference / 2, common - difference / 2, en, -supply])
 
 
-def test_receiver_figures(tmp_path, corner):
+def test_receiver_figures(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
     # 10 mV of LO on the IF; 1 mV of second harmonic at the port is 10 log(1e-8 / 1e-3) = -50 dBm.
     receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, ripple=10e-3, leakage=1e-3)
-    figures = post.receiver(str(tmp_path), Model(), 21)
+    figures = post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.05)
     assert figures["pd_current_ua"] == pytest.approx(0.8, rel=0.01)
     assert figures["power_mw"] == pytest.approx(1.8 * 7.5, rel=0.01)
@@ -210,17 +228,32 @@ def test_receiver_figures(tmp_path, corner):
     assert figures["model_error_db"] == pytest.approx(0.5, abs=0.05)
     assert figures["lo_ripple_mv"] == pytest.approx(10.0, rel=0.01)
     assert figures["lo2_at_rfin_dbm"] == pytest.approx(-50.0, abs=0.1)
+    assert [figures[f"model_gain_{mhz}mhz_db"] for mhz in (1, 5, 20, 50)] == pytest.approx([30.4, 30.0, 28.5, 25.5])
+    # The cubics of the two-tone runs: front 0.816 V EMF, TIA 21.1 uA over 2/pi 18 mS.
+    front = math.sqrt(4 / 6)
+    tia = math.sqrt(4 / 9e3) / (2 / math.pi * 18e-3)
+    assert figures["front_iip3_dbm"] == pytest.approx(10 * math.log10(front**2 / 400 / 1e-3), abs=0.05)
+    assert figures["tia_iip3_dbm"] == pytest.approx(10 * math.log10(tia**2 / 400 / 1e-3), abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(10 * math.log10(1 / (front**-2 + tia**-2) / 400 / 1e-3), abs=0.05)
 
 
-def test_receiver_model_error_is_absolute(tmp_path, corner):
+def test_receiver_without_the_tia_tone_fails(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9)
+    with pytest.raises(DataError, match="tone current"):
+        post.receiver(str(tmp_path), Model(), 21, {})
+
+
+def test_receiver_model_error_is_absolute(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
     receiver_case(tmp_path, 29.0, 0.8e-6, 7.5e-3, 20e-9)
-    assert post.receiver(str(tmp_path), Model(), 21)["model_error_db"] == pytest.approx(0.5, abs=0.05)
+    assert post.receiver(str(tmp_path), Model(), 21, TWO_TONE)["model_error_db"] == pytest.approx(0.5, abs=0.05)
 
 
 def test_receiver_missing_supply_column_fails(tmp_path, corner):
     write_table(tmp_path / "receiver.txt", ["time", "v(rfin)"], [[0, 1e-9], [0, 0]])
     with pytest.raises(DataError):
-        post.receiver(str(tmp_path), Model(), 21)
+        post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
 
 
 # TIA LOOP
@@ -230,6 +263,7 @@ def test_tia_input_impedance(tmp_path):
     write_table(tmp_path / "loop_dm.txt", ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
     write_table(tmp_path / "loop_cm.txt", ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
     write_table(tmp_path / "zin.txt", ["frequency", "zin", "zin"], [[10e6], [90.0], [120.0]])
-    figures = post.tia_loop(str(tmp_path), Model(), 21)
+    figures = post.tia_loop(str(tmp_path), Model(), 21, {})
     assert figures["zin_10mhz_ohm"] == pytest.approx(150.0)
+    assert figures["model_gain_db"] == 29.5
     assert figures["pm_deg"] == pytest.approx(figures["cm_pm_deg"])

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -31,11 +32,14 @@ def environment(name):
 
 
 # DECKS
-def compose(deck, folder, code=None):
+def compose(deck, folder, params=None):
     """Write deck as a run in folder: the corner's header and the cells after its title line.
 
     The spice levels of the deck's own includes stay, but for a cell that the
-    netlist already holds. code, when given, sets the deck's trim_code."""
+    netlist already holds. params sets the deck's own .param lines by name;
+    one that the deck does not hold is an error."""
+    params = dict(params or {})
+    unset = set(params)
     netlist = Path(environment("NETLIST"))
     held = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
     title, *body = (ROOT / "benches" / deck).read_text().splitlines()
@@ -48,19 +52,24 @@ def compose(deck, folder, code=None):
             if cells and cells <= held:
                 continue
             line = f".include {path}"
-        elif code is not None and re.match(r"\.param\s+trim_code\s*=", line):
-            line = f".param trim_code={code}"
+        else:
+            given = re.match(r"\.param\s+(\w+)\s*=", line)
+            if given and given.group(1) in params:
+                line = f".param {given.group(1)}={params[given.group(1)]:.6g}"
+                unset.discard(given.group(1))
         lines.append(line.replace("$ROOT", str(ROOT)))
+    if unset:
+        raise DataError(f"{deck} has no .param {', '.join(sorted(unset))}")
     path = Path(folder) / deck
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def simulate(deck, folder, code=None):
+def simulate(deck, folder, params=None):
     """Run one deck with ngspice; any error in the run is a failed simulation."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    path = compose(deck, folder, code)
+    path = compose(deck, folder, params)
     log = folder / (path.stem + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -71,17 +80,19 @@ def simulate(deck, folder, code=None):
 
 
 def same_die(folder):
-    """delvto of one bias device in the model's run and in the bench's run of this sample."""
+    """delvto of one bias device in every run of this sample: the model's, the bench's, and any other."""
+    folder = Path(folder)
+    names = {"model_die.txt", "bench_die.txt"} | {path.name for path in folder.glob("*_die.txt")}
     values = {}
-    for name in ("model_die.txt", "bench_die.txt"):
-        path = Path(folder) / name
+    for name in sorted(names):
+        path = folder / name
         try:
             label, value = path.read_text().split()
             values[name] = float(value)
         except (OSError, ValueError) as error:
             raise DataError(f"{path}: no die_delvto line") from error
-    if values["model_die.txt"] != values["bench_die.txt"]:
-        raise DataError(f"model and bench ran on different dies: delvto {values}")
+    if len(set(values.values())) != 1:
+        raise DataError(f"the runs ran on different dies: delvto {values}")
     return values["bench_die.txt"]
 
 
@@ -111,12 +122,35 @@ def trimmed(folder):
     return receiver, result
 
 
-# Decks that each bench runs at the picked code, and its figures.
+# TWO-TONE LEVELS
+# The front end at -30 dBm a tone, 20 mV EMF; the TIA at the IF current that
+# the front end gives at -40 dBm a tone (6.3 mV EMF, half of it at a matched
+# port), the level of the receiver's two-tone test.
+FRONT_EMF = 20e-3
+TEST_EMF = 6.325e-3
+
+
+def trim_code(receiver, code):
+    return {"trim_code": code}
+
+
+def front_end(receiver, code):
+    return {"trim_code": code, "front_emf": FRONT_EMF}
+
+
+def tia_two_tone(receiver, code):
+    tone = 2 / math.pi * abs(receiver.transadmittance(code)) * TEST_EMF / 2
+    return {"trim_code": code, "tia_tone": tone, "tia_source": receiver.source_resistance(code)}
+
+
+# Decks that each bench runs at the picked code, with their parameters, and
+# its figures.
 BENCHES = {
-    "receiver": (["receiver.sp"], post.receiver),
-    "lna": (["lna.sp", "replica_loop.sp"], post.lna),
-    "trim": (["trim.sp"], post.trim),
-    "tia_loop": (["tia_loop.sp"], post.tia_loop),
+    "receiver": ([("receiver.sp", trim_code), ("model_front.sp", front_end), ("model_tia_two_tone.sp", tia_two_tone)],
+                 post.receiver),
+    "lna": ([("lna.sp", trim_code), ("replica_loop.sp", trim_code)], post.lna),
+    "trim": ([("trim.sp", trim_code)], post.trim),
+    "tia_loop": ([("tia_loop.sp", trim_code)], post.tia_loop),
 }
 
 
@@ -131,10 +165,12 @@ def main(argv):
             check_load_copies()
         receiver, result = trimmed(folder)
         decks, figures_of = BENCHES[name]
-        for deck in decks:
-            simulate(deck, folder, result.code)
+        parameters = {}
+        for deck, given in decks:
+            parameters[deck] = given(receiver, result.code)
+            simulate(deck, folder, parameters[deck])
         figures = {"code": result.code, "codes_visited": len(result.visited)}
-        figures.update(figures_of(folder, receiver, result.code))
+        figures.update(figures_of(folder, receiver, result.code, parameters))
         figures["die_delvto_uv"] = same_die(folder) * 1e6
     except DataError as error:
         print(f"{name}: {error}", file=sys.stderr)

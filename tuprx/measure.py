@@ -23,17 +23,21 @@ def _window(t, start, stop):
     return t
 
 
-def fit_sine(t, y, frequency, start, stop):
-    """Amplitude of the component at frequency, by least squares over start..stop.
+def fit_tones(t, y, frequencies, start, stop):
+    """Amplitude of each component at frequencies, by one least squares over start..stop.
 
     On the simulator's own time points with trapezoid weights, so that LO ripple
-    averages out as in an integral instead of folding onto a grid."""
+    averages out as in an integral instead of folding onto a grid. The tones are
+    fitted together, so a strong one does not leak into a weak one's amplitude."""
     t = _window(t, start, stop)
     y = np.asarray(y, dtype=float)
     if y.shape != t.shape:
         raise DataError(f"{y.size} values for {t.size} time points")
-    if frequency <= 0:
-        raise DataError("frequency must be positive")
+    frequencies = [float(value) for value in frequencies]
+    if not frequencies or any(not value > 0 for value in frequencies):
+        raise DataError(f"frequencies {frequencies} must be positive")
+    if len(set(frequencies)) != len(frequencies):
+        raise DataError(f"frequencies {frequencies} repeat")
     inside = (t > start) & (t < stop)
     time = np.concatenate([[start], t[inside], [stop]])
     samples = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
@@ -41,13 +45,35 @@ def fit_sine(t, y, frequency, start, stop):
         raise DataError(f"a value in {start}..{stop} is not finite")
     steps = np.diff(time)
     weights = np.concatenate([steps, [0.0]]) / 2 + np.concatenate([[0.0], steps]) / 2
-    phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    columns = []
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns + [np.ones_like(time)])
     root = np.sqrt(weights)
-    (cosine, sine, _), _, rank, _ = np.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
-    if rank < 3:
-        raise DataError(f"window {start}..{stop} holds too few time points for a sine fit")
-    return math.hypot(cosine, sine)
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
+    if rank < basis.shape[1]:
+        raise DataError(f"window {start}..{stop} holds too few time points to fit {len(frequencies)} tones")
+    return [math.hypot(solution[2 * index], solution[2 * index + 1]) for index in range(len(frequencies))]
+
+
+def fit_sine(t, y, frequency, start, stop):
+    """Amplitude of the component at frequency, by least squares over start..stop."""
+    return fit_tones(t, y, [frequency], start, stop)[0]
+
+
+def intercept(amplitude, fundamental, product):
+    """Third-order intercept from one two-tone run, in the input's unit.
+
+    amplitude: input amplitude a tone; fundamental and product: output amplitudes
+    of the two tones and of the two third-order products. The weaker tone and
+    the stronger product are taken, so the intercept is the lower of the two sides'."""
+    values = [float(value) for value in (amplitude, *fundamental, *product)]
+    if len(fundamental) != 2 or len(product) != 2:
+        raise DataError("needs two tones and two products")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DataError(f"two-tone amplitudes {values} must be positive numbers")
+    return amplitude * math.sqrt(min(fundamental) / max(product))
 
 
 def cycle_average(t, y, period, start, stop):

@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 from . import measure
+from .model import dsb_noise_figure_db, from_two_tone_runs
 from .wrdata import DataError, column, read_table, single
 
 LO_HZ = 990e6
@@ -78,7 +79,20 @@ def corner(name, convert=float):
     return convert(value)
 
 
-def receiver(folder, model, code):
+# Model gain printed at these IFs, MHz.
+ROLL_OFF_MHZ = (1, 5, 20, 50)
+
+
+def two_tone_model(folder, parameters):
+    """The model's distortion from the two-tone block runs, given the TIA's tone."""
+    try:
+        tone = parameters["model_tia_two_tone.sp"]["tia_tone"]
+    except KeyError as error:
+        raise DataError("the TIA's two-tone run has no tone current") from error
+    return from_two_tone_runs(folder, tone)
+
+
+def receiver(folder, model, code, parameters):
     path = os.path.join(folder, "receiver.txt")
     table = read_table(path)
     time = column(table, "time", path)
@@ -103,6 +117,9 @@ def receiver(folder, model, code):
     # antenna port (the fundamental cancels in the double-balanced quad).
     ripple = measure.fit_sine(time, difference, LO_HZ, FINAL_START, FINAL_STOP)
     leakage = measure.fit_sine(time, rfin, 2 * LO_HZ, FINAL_START, FINAL_STOP)
+    # MODEL, IF ROLL-OFF AND DISTORTION
+    distortion = two_tone_model(folder, parameters)
+    roll_off = {f"model_gain_{mhz}mhz_db": model.gain_db(code, mhz * 1e6) for mhz in ROLL_OFF_MHZ}
     return {
         "pd_current_ua": idle * 1e6,
         "wakeup_ns": wakeup * 1e9,
@@ -114,19 +131,34 @@ def receiver(folder, model, code):
         "model_error_db": abs(model_gain_db - gain_db),
         "lo_ripple_mv": ripple * 1e3,
         "lo2_at_rfin_dbm": 10 * math.log10(leakage**2 / (2 * SOURCE_OHMS) / 1e-3),
+        **roll_off,
+        "iip3_dbm": distortion.iip3_dbm(),
+        "front_iip3_dbm": distortion.front_iip3_dbm(),
+        "tia_iip3_dbm": distortion.tia_iip3_dbm(),
     }
 
 
-def lna(folder, model, code):
+def at_frequency(table, name, frequency, path):
+    """A vector's value at one frequency of a sweep."""
+    grid = column(table, "frequency", path)
+    found = np.nonzero(np.isclose(grid, frequency, rtol=1e-9))[0]
+    if len(found) != 1:
+        raise DataError(f"{path}: {frequency:g} Hz is not one of the sweep's frequencies")
+    return column(table, name, path)[found[0]]
+
+
+def lna(folder, model, code, parameters):
     s11_path = os.path.join(folder, "s11.txt")
     noise_path = os.path.join(folder, "lna_noise.txt")
-    receiver_path = os.path.join(folder, "rx_noise.txt")
-    port = single(read_table(s11_path), "v(rfin)", s11_path)
+    s11 = read_table(s11_path)
+    port = at_frequency(s11, "v(rfin)", 1e9, s11_path)
     noise = single(read_table(noise_path), "inoise_spectrum", noise_path)
-    # Estimate: the held-LO noise at the TIA inputs stands for the double-sideband figure.
-    receiver_noise = single(read_table(receiver_path), "inoise_spectrum", receiver_path)
     temp = corner("TEMP")
     nf_db = measure.noise_figure_db(noise, SOURCE_OHMS, temp)
+    # Estimate: the LNA's factor from this run, the gain and the TIA's own
+    # IF noise from the model's block runs at this corner.
+    factor = 10 ** (nf_db / 10)
+    receiver_nf_db = dsb_noise_figure_db(factor, model.gain(code), model.tia_noise)
     loop_path = os.path.join(folder, "loop_replica.txt")
     loop = read_table(loop_path)
     replica_loop = column(loop, "loop", loop_path)
@@ -140,7 +172,7 @@ def lna(folder, model, code):
     return {
         "s11_db": measure.s11_db(port),
         "nf_db": nf_db,
-        "rx_dsb_nf_db": measure.noise_figure_db(receiver_noise, SOURCE_OHMS, temp),
+        "rx_dsb_nf_db": receiver_nf_db,
         "model_nf_db": model.lna_nf_db(code),
         "replica_modulus_margin": replica_margin,
         "replica_peak_loop_gain": float(np.max(np.abs(replica_loop))),
@@ -150,7 +182,7 @@ def lna(folder, model, code):
     }
 
 
-def trim(folder, model, code):
+def trim(folder, model, code, parameters):
     path = os.path.join(folder, "trim_noise.txt")
     table = read_table(path)
     codes = [int(round(value)) for value in column(table, "code", path)]
@@ -170,9 +202,10 @@ def trim(folder, model, code):
     }
 
 
-def tia_loop(folder, model, code):
+def tia_loop(folder, model, code, parameters):
     path = os.path.join(folder, "zin.txt")
-    figures = {"zin_10mhz_ohm": abs(single(read_table(path), "zin", path))}
+    # The model's gain at the IF, from this bench's block runs: a TIA slip moves it.
+    figures = {"zin_10mhz_ohm": abs(single(read_table(path), "zin", path)), "model_gain_db": model.gain_db(code)}
     for mode, name in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
         path = os.path.join(folder, f"loop_{mode}.txt")
         table = read_table(path)

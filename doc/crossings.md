@@ -12,7 +12,7 @@ Besides the five signed-off corners, we ran each block's shortest bench once at 
 
 ## Results
 
-Extracted core, OTA and bias from their schematics, at the trimmed code, from `make crossings` on the sources of this version (9 minutes of wall time on 8 cores).
+Extracted core, OTA and bias from their schematics, at the trimmed code, from `make crossings` on the circuits of this version (9 minutes of wall time on 8 cores). It ran before the model's IF roll-off and distortion runs joined the benches; they add figures and change none of those below.
 
 | Crossing | code | nf_db | s11_db | m3, m4 margin | best code | gain_db | model error | wakeup_ns | pd_current_ua | pm, cm_pm (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
