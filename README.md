@@ -48,7 +48,7 @@ Run: sign-off run (make signoff).
 
 Trimmed code: 15 at tt, 4 at ss_cold, 18 at ss_hot, 3 at ff_cold, 16 at ff_hot, and 13 to 16 over the mismatch run (every bench of a corner picks the same code). The drawn core is 409.5 by 198 um, 0.081 mm2; the whole macro is estimated at 0.108 mm2. Typical figures at tt: conversion gain 35.4 dB (model 35.5 dB), LNA NF 4.23 dB, receiver DSB NF estimate 5.58 dB, IIP3 -11.9 dBm (model; -10.9 dBm from one two-tone transient), S11 -10.4 dB, power 17.6 mW, wake-up 176 ns, LO fundamental on the IF 7.9 mV, LO fundamental at the antenna port -74.5 dBm and its second harmonic -45.1 dBm, TIA input impedance 141 ohm at 10 MHz. The datasheet gives each corner.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, 17 min 17 s on 8 cores) ends `SIGNOFF PASS rf_core` and `SIGNOFF OPEN tuprx`: tuprx is not signed off while the pending row stands. Two rows are missed: the best code by .noise leaves the DAC range at ss_hot (a project row, pending with six recorded attempts; the trim still loses only 0.05 dB there), and IIP3, a stretch row, is 4.2 dB short at ff_hot (three recorded attempts). The model's conversion gain is within 0.71 dB of the transistors at 10 MHz at every corner; across the IF band it tilts, from 1.18 dB high at 1 MHz to 0.9 dB low at 100 MHz (datasheet, model section).
+The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) ends `SIGNOFF PASS rf_core` and `SIGNOFF OPEN tuprx`: tuprx is not signed off while the pending row stands. Two rows are missed: the best code by .noise leaves the DAC range at ss_hot (a project row, pending with six recorded attempts; the trim still loses only 0.05 dB there), and IIP3, a stretch row, is 4.2 dB short at ff_hot (three recorded attempts). The model's conversion gain is within 0.71 dB of the transistors at 10 MHz at every corner; across the IF band it tilts, from 1.18 dB high at 1 MHz to 0.9 dB low at 100 MHz (datasheet, model section).
 
 The planted faults (`tests/faults/`) are caught: the OTA's Miller capacitors at a tenth (TIA phase margin); the TIA's Cf units drawn at twice their side, which moves the model's conversion gain and IF roll-off with the Cf pole and is caught by the TIA phase margin at ff_hot; and in `signoff/rf_core.toml` a mixer switch pair with its LO phases swapped in the schematic and a crossed strip pattern in the mixer's layout script (both by LVS).
 
