@@ -66,11 +66,17 @@ def printed(folder):
     return figures
 
 
+def figures(folder, *names):
+    """Some figures of one run, in the order named; a missing one is an error."""
+    found = printed(folder)
+    for name in names:
+        if name not in found:
+            raise DataError(f"{folder}/command.log: no {name}")
+    return tuple(found[name] for name in names)
+
+
 def figure(folder, name):
-    figures = printed(folder)
-    if name not in figures:
-        raise DataError(f"{folder}/command.log: no {name}")
-    return figures[name]
+    return figures(folder, name)[0]
 
 
 def values(path):
@@ -92,15 +98,23 @@ def values(path):
     return table
 
 
-def limits(*paths):
-    """Every [[spec]] of the configurations, by name: about, min, max, unit, stretch."""
+def tables(key, *paths):
+    """Every [[key]] table of the configurations, by name."""
     rows = {}
     for path in paths:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
-        for spec in config.get("spec", []):
-            rows[spec["name"]] = spec
+        for row in config.get(key, []):
+            rows[row["name"]] = row
     return rows
+
+
+def limits(*paths):
+    """Every [[spec]] of the configurations, by name: about, min, max, unit, stretch."""
+    return tables("spec", *paths)
+
+
+CONFIGURATIONS = (ROOT / "signoff" / "tuprx.limits.toml", ROOT / "signoff" / "tuprx.toml", ROOT / "signoff" / "rf_core.toml")
 
 
 def limit_text(spec):
@@ -221,7 +235,7 @@ def corner_table():
         table = read_table(path)
         amplitude = measure.fit_sine(column(table, "time", path), column(table, "v(rfin)", path), model.LO_HZ,
                                      post.FINAL_START, post.FINAL_STOP)
-        cells.append(number(10 * math.log10(amplitude**2 / (2 * model.SOURCE_OHMS) / 1e-3), 3))
+        cells.append(number(post.port_dbm(amplitude), 3))
     lines.append("| LO fundamental at the antenna port (from the waveforms) | dBm | " + " | ".join(cells) + " |")
     lines.append("")
     lines.append(f"Run: {SIGNOFF_RUN}, extracted core; the model's rows from the receiver bench's block runs at each corner.")
@@ -229,9 +243,9 @@ def corner_table():
 
 
 def mismatch_codes():
-    codes = [int(figure(path, "code")) for path in sample_folders("trim")]
-    best = [int(figure(path, "best_code")) for path in sample_folders("trim")]
-    return codes, best
+    """The trimmed and the best code of each mismatch sample."""
+    pairs = [figures(path, "code", "best_code") for path in sample_folders("trim")]
+    return [int(code) for code, _ in pairs], [int(best) for _, best in pairs]
 
 
 # AREA
@@ -278,8 +292,7 @@ ROLL_OFF = (1, 5, 10, 20, 50, 100)
 
 
 def roll_off_points():
-    return [(figure(compare_folder(f"roll_off_{mhz}mhz"), "if_mhz"), figure(compare_folder(f"roll_off_{mhz}mhz"), "gain_db"),
-             figure(compare_folder(f"roll_off_{mhz}mhz"), "model_gain_db")) for mhz in ROLL_OFF]
+    return [figures(compare_folder(f"roll_off_{mhz}mhz"), "if_mhz", "gain_db", "model_gain_db") for mhz in ROLL_OFF]
 
 
 def compare_table():
@@ -308,7 +321,8 @@ def plots(folder):
     # GAIN AGAINST IF
     receiver_tt = corner_folders("receiver")["tt"]
     code = int(figure(receiver_tt, "code"))
-    rx = model.from_runs(str(receiver_tt), 27.0)
+    corners = tables("corner", CONFIGURATIONS[0])
+    rx = model.from_runs(str(receiver_tt), float(corners["tt"]["temp"]))
     frequency = np.logspace(6, 8, 81)
     figure_, axes = pyplot.subplots(**style)
     axes.semilogx(frequency / 1e6, [rx.gain_db(code, value) for value in frequency], label=f"model, code {code}")
@@ -330,7 +344,7 @@ def plots(folder):
         path = run / "trim_noise.txt"
         table = read_table(path)
         codes = column(table, "code", path)
-        temp = {"tt": 27.0, "ss_hot": 85.0, "ff_cold": -40.0}[corner]
+        temp = float(corners[corner]["temp"])
         nf = [measure.noise_figure_db(value, model.SOURCE_OHMS, temp) for value in column(table, "inoise", path)]
         line, = axes.plot(codes, nf, label=corner)
         picked = int(figure(run, "code"))
@@ -350,7 +364,7 @@ def plots(folder):
         path = run / "s11.txt"
         table = read_table(path)
         axes.plot(column(table, "frequency", path) / 1e9, [measure.s11_db(value) for value in column(table, "v(rfin)", path)], label=corner)
-    axes.axhline(-9, color="grey", linestyle="--", linewidth=1)
+    axes.axhline(limits(*CONFIGURATIONS)["s11"]["max"], color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.set_title("S11 at the trimmed code, extracted core")
@@ -397,7 +411,7 @@ def fill(path, name, text):
 def main(argv):
     try:
         table = values(RUNS / "tuprx" / "spec" / "values.csv") + values(RUNS / "rf_core" / "spec" / "values.csv")
-        specs = limits(ROOT / "signoff" / "tuprx.limits.toml", ROOT / "signoff" / "tuprx.toml", ROOT / "signoff" / "rf_core.toml")
+        specs = limits(*CONFIGURATIONS)
         order = [name for name in specs if name != "s11_core"] + ["s11_core"]
         codes, best = mismatch_codes()
         core, drawn, rest, density, macro = area()

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import measure
 from .measure import BOLTZMANN, T0
-from .wrdata import DataError, column, read_table
+from .wrdata import DataError, column, read_table, value_at
 
 SOURCE_OHMS = 50.0
 IF_HZ = 10e6
@@ -34,14 +34,6 @@ def _grid(frequency, name):
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise DataError(f"{name}: frequencies must be positive and rising")
     return frequency
-
-
-def _at(grid, values, frequency):
-    """Value at one of the run's frequencies."""
-    found = np.nonzero(np.isclose(grid, frequency, rtol=1e-9))[0]
-    if len(found) != 1:
-        raise DataError(f"{frequency} Hz is not one of the run's frequencies ({', '.join(f'{f:g}' for f in grid)})")
-    return values[found[0]]
 
 
 @dataclass
@@ -133,7 +125,7 @@ class Receiver:
     def source_resistance(self, code):
         """Zs', the LNA's output impedance as the TIA sees it through the mixer."""
         zs = np.polyval(self._zs, self.supply(code))
-        return sum(8 / (n * math.pi) ** 2 * abs(_at(self._zs_frequency, zs, n * LO_HZ)) for n in HARMONICS)
+        return sum(8 / (n * math.pi) ** 2 * abs(value_at(self._zs_frequency, zs, n * LO_HZ)) for n in HARMONICS)
 
     def transadmittance(self, code, frequency=1e9):
         """y21 at an RF frequency inside the run."""

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import measure
 from .model import dsb_noise_figure_db, from_two_tone_runs
-from .wrdata import DataError, column, read_table, single
+from .wrdata import DataError, column, read_table, single, value_at
 
 LO_HZ = 990e6
 IF_HZ = 10e6
@@ -79,6 +79,11 @@ def corner(name, convert=float):
     return convert(value)
 
 
+def port_dbm(amplitude):
+    """Power of a sine of this amplitude at the 50 ohm antenna port, in dBm."""
+    return 10 * math.log10(amplitude**2 / (2 * SOURCE_OHMS) / 1e-3)
+
+
 # Model gain printed at these IFs, MHz.
 ROLL_OFF_MHZ = (1, 5, 20, 50)
 
@@ -130,7 +135,7 @@ def receiver(folder, model, code, parameters):
         "model_gain_db": model_gain_db,
         "model_error_db": abs(model_gain_db - gain_db),
         "lo_ripple_mv": ripple * 1e3,
-        "lo2_at_rfin_dbm": 10 * math.log10(leakage**2 / (2 * SOURCE_OHMS) / 1e-3),
+        "lo2_at_rfin_dbm": port_dbm(leakage),
         **roll_off,
         "iip3_dbm": distortion.iip3_dbm(),
         "front_iip3_dbm": distortion.front_iip3_dbm(),
@@ -138,20 +143,11 @@ def receiver(folder, model, code, parameters):
     }
 
 
-def at_frequency(table, name, frequency, path):
-    """A vector's value at one frequency of a sweep."""
-    grid = column(table, "frequency", path)
-    found = np.nonzero(np.isclose(grid, frequency, rtol=1e-9))[0]
-    if len(found) != 1:
-        raise DataError(f"{path}: {frequency:g} Hz is not one of the sweep's frequencies")
-    return column(table, name, path)[found[0]]
-
-
 def lna(folder, model, code, parameters):
     s11_path = os.path.join(folder, "s11.txt")
     noise_path = os.path.join(folder, "lna_noise.txt")
     s11 = read_table(s11_path)
-    port = at_frequency(s11, "v(rfin)", 1e9, s11_path)
+    port = value_at(column(s11, "frequency", s11_path), column(s11, "v(rfin)", s11_path), 1e9, s11_path)
     noise = single(read_table(noise_path), "inoise_spectrum", noise_path)
     temp = corner("TEMP")
     nf_db = measure.noise_figure_db(noise, SOURCE_OHMS, temp)

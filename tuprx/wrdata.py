@@ -60,3 +60,12 @@ def single(table, name, path=""):
         return complex(value)
     return float(value)
 
+
+
+def value_at(grid, values, frequency, path=""):
+    """The value at one of a sweep's frequencies; any other frequency is an error."""
+    found = np.nonzero(np.isclose(grid, frequency, rtol=1e-9))[0]
+    if len(found) != 1:
+        where = f"{path}: " if path else ""
+        raise DataError(f"{where}{frequency:g} Hz is not one of the run's frequencies ({', '.join(f'{f:g}' for f in grid)})")
+    return values[found[0]]
