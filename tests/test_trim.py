@@ -189,11 +189,35 @@ def test_flat_at_every_code_takes_code_0():
 
 
 def test_shape_check():
-    trim.check_shape({3: 5.0, 9: 4.0, 12: 4.0, 20: 4.5})
+    # Exact readings: the NF must fall strictly, then rise strictly.
+    trim.check_shape({3: 5.0, 9: 4.0, 12: 4.0, 20: 4.5}, repeatability_db=0.0)
     # A shelf away from the lowest NF, a rise before it, a fall after it.
     for nf_by_code in ({3: 5.0, 6: 5.0, 9: 4.0}, {3: 5.0, 6: 5.1, 9: 4.0}, {3: 4.0, 6: 4.5, 9: 4.5}, {3: 4.0, 6: 4.5, 9: 4.2}):
         with pytest.raises(trim.TrimError):
+            trim.check_shape(nf_by_code, repeatability_db=0.0)
+
+
+def test_shape_check_within_repeatability():
+    # Shelves and steps of a few hundredths of a dB are reading noise at 0.05 dB.
+    for nf_by_code in ({3: 5.0, 6: 5.0, 9: 4.0}, {3: 4.0, 6: 4.5, 9: 4.5}, {3: 4.50, 6: 4.53, 9: 4.49, 12: 4.52}):
+        fitted = trim.check_shape(nf_by_code)
+        assert sorted(fitted) == sorted(nf_by_code)
+    # Exact valleys are their own fit.
+    assert trim.check_shape({3: 5.0, 9: 4.0, 12: 4.0, 20: 4.5}) == {3: 5.0, 9: 4.0, 12: 4.0, 20: 4.5}
+    # A hump of 0.6 dB between two valleys, a rise of 0.5 dB before the lowest NF, a fall of 0.5 dB after it.
+    for nf_by_code in ({3: 4.0, 6: 4.6, 9: 4.0}, {3: 5.0, 6: 5.5, 9: 4.0}, {3: 4.0, 6: 4.9, 9: 4.4}):
+        with pytest.raises(trim.TrimError, match="within the tester's repeatability"):
             trim.check_shape(nf_by_code)
+
+
+def test_valley_fit_by_hand():
+    # 4.5, 4.4, 4.6, 4.5: the last two pool to 4.55 on the rising side.
+    fit, misfit = trim.valley_fit([4.5, 4.4, 4.6, 4.5])
+    assert fit == pytest.approx([4.5, 4.4, 4.55, 4.55])
+    assert misfit == pytest.approx(2 * 0.05**2)
+    # A peak pools to its mean.
+    fit, misfit = trim.valley_fit([4.0, 4.6, 4.0])
+    assert misfit == pytest.approx(2 * 0.3**2)
 
 
 # ELEVENTH CODE
@@ -219,12 +243,14 @@ def test_budget_is_never_exceeded(monkeypatch):
 
 
 def test_curve_not_falling_then_rising_fails():
-    # A second, deeper dip at code 7, where the edge search looks.
+    # A second, deeper dip at code 7, where the edge search looks, read exactly.
+    # At 0.05 dB it lies 0.06 dB under a valley from code 8 on, within the
+    # repeatability (test_second_valley_fails, for one beyond it).
     curve = curve_with(3, 25)
     curve[7] = 4.3
     station = Station(curve)
     with pytest.raises(trim.TrimError, match="fall then rise"):
-        trim.pick(station)
+        trim.pick(station, repeatability_db=0.0)
     assert len(station.asked) <= 10
 
 

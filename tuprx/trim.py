@@ -11,6 +11,20 @@ TOLERANCE_DB = 0.3
 SOURCE_OHMS = 50.0
 HEADER = ["code", "gain_db", "noise_nv"]
 
+# TESTER REPEATABILITY
+# One sigma of the NF that the tester's gain and IF noise density readings
+# give at one code, read again on the same die: a production noise-density
+# reading repeats to about 0.05 dB of NF at best.
+REPEATABILITY_DB = 0.05
+
+# Upper 1e-4 points of chi-square with 1 to 10 degrees of freedom. Readings
+# whose misfit to the nearest curve that falls then rises, in units of the
+# repeatability, exceeds the point for their count are refused. That fit is
+# never further from the readings than the die's true curve is, so an honest
+# die's misfit is at most chi-square of the count, and each check refuses one
+# at most once in 10^4.
+CHI_SQUARE = (15.14, 18.42, 21.11, 23.51, 25.74, 27.86, 29.88, 31.83, 33.72, 35.56)
+
 
 class TrimError(DataError):
     pass
@@ -22,6 +36,8 @@ class Trim:
     nf_db: float
     visited: list
     measurements: dict
+    fitted: dict
+    limit_db: float
 
 
 # NOISE FIGURE
@@ -47,7 +63,33 @@ def noise_figure_db(gain_db, noise_nv):
 
 
 # SHAPE
-def check_shape(nf_by_code):
+def rising_fit(values):
+    """Least-squares fit that never falls: adjacent violators pooled to their mean."""
+    blocks = []
+    for value in values:
+        blocks.append((value, 1))
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            (high, high_count), (low, low_count) = blocks[-2], blocks[-1]
+            count = high_count + low_count
+            blocks[-2:] = [((high * high_count + low * low_count) / count, count)]
+    return [mean for mean, count in blocks for _ in range(count)]
+
+
+def valley_fit(values):
+    """Least-squares fit that falls then rises, and its sum of squared residuals.
+
+    Readings that already fall then rise are their own fit, with no residual."""
+    best = None
+    for split in range(len(values) + 1):
+        falling = [-value for value in rising_fit([-value for value in values[:split]])]
+        fit = falling + rising_fit(values[split:])
+        misfit = sum((value - fitted) ** 2 for value, fitted in zip(values, fit))
+        if best is None or misfit < best[0]:
+            best = (misfit, fit)
+    return best[1], best[0]
+
+
+def strict_shape(nf_by_code):
     """Refuse NF that does not fall strictly to its lowest value, stay there, then rise strictly."""
     codes = sorted(nf_by_code)
     values = [nf_by_code[code] for code in codes]
@@ -58,14 +100,36 @@ def check_shape(nf_by_code):
     flat = all(value == lowest for value in values[first:last + 1])
     rises = all(values[k] < values[k + 1] for k in range(last, len(values) - 1))
     if not (falls and flat and rises):
-        listing = ", ".join(f"{code}: {nf_by_code[code]:.4f}" for code in codes)
-        raise TrimError(f"NF does not fall then rise over the codes measured ({listing} dB)")
+        raise TrimError(f"NF does not fall then rise over the codes measured ({listing(nf_by_code)} dB)")
+
+
+def listing(nf_by_code):
+    return ", ".join(f"{code}: {nf_by_code[code]:.4f}" for code in sorted(nf_by_code))
+
+
+def check_shape(nf_by_code, repeatability_db=REPEATABILITY_DB):
+    """NF of the nearest curve that falls then rises, by code; refuse readings too far from any.
+
+    With no repeatability the readings must fall strictly, then rise strictly."""
+    if repeatability_db == 0:
+        strict_shape(nf_by_code)
+        return dict(nf_by_code)
+    codes = sorted(nf_by_code)
+    if len(codes) > len(CHI_SQUARE):
+        raise TrimError(f"{len(codes)} codes measured; the shape check holds points for {len(CHI_SQUARE)}")
+    fit, misfit = valley_fit([nf_by_code[code] for code in codes])
+    misfit /= repeatability_db**2
+    if misfit > CHI_SQUARE[len(codes) - 1]:
+        raise TrimError(
+            f"NF does not fall then rise within the tester's repeatability of {repeatability_db} dB over the codes "
+            f"measured ({listing(nf_by_code)} dB): misfit {misfit:.1f} against {CHI_SQUARE[len(codes) - 1]}")
+    return dict(zip(codes, fit))
 
 
 # SEARCH
-# Exact for NF that falls strictly to its lowest value, may stay there over
-# several codes, then rises strictly; check_shape refuses measured codes that
-# break this. Ties go to the lower code.
+# Every decision is taken on the valley fit of the readings so far, the
+# nearest curve that falls then rises; exact readings of such a curve are
+# their own fit. Ties go to the lower code.
 # The minimum first, by Fibonacci search. The bracket runs from -2 to 32, and
 # -2, -1 and 32 stand for an infinite NF, never measured. It is 34 = F(9)
 # wide, so the first two codes at 13 = F(7) in from its ends (11 and 19),
@@ -76,24 +140,25 @@ def check_shape(nf_by_code):
 # No schedule of ten finds both exactly on every curve: with the edge in 0 to
 # 11 and the minimum in 11 to 31, twelve edges need four codes and 21 minima
 # seven. So the minimum search stops as soon as one more code would leave too
-# few for the edge, and the tolerance is taken from the lowest NF measured.
+# few for the edge, and the tolerance is taken from the lowest NF of the fit.
 # The bracket is then at most 5 codes wide, where the NF is flat to well under
 # the tolerance.
-def pick(measure, tolerance_db=TOLERANCE_DB):
-    """Lowest code whose NF lies within tolerance_db of the lowest, by at most BUDGET codes.
+# Under reading noise the search can turn the wrong way where two codes
+# differ by less than the repeatability; it then settles on a code whose NF
+# is within about that of the minimum, and the pick moves by as much.
+def pick(measure, tolerance_db=TOLERANCE_DB, repeatability_db=REPEATABILITY_DB):
+    """Lowest code whose fitted NF lies within tolerance_db of the lowest, by at most BUDGET codes.
 
-    measure(code) returns (gain_db, noise_nv)."""
-    try:
-        tolerance_db = float(tolerance_db)
-    except (TypeError, ValueError) as error:
-        raise DataError(f"tolerance {tolerance_db!r} is not a number") from error
-    if not (math.isfinite(tolerance_db) and tolerance_db >= 0):
-        raise DataError(f"tolerance {tolerance_db} dB is not a non-negative number")
+    measure(code) returns (gain_db, noise_nv); repeatability_db is one sigma of the NF read."""
+    tolerance_db = non_negative("tolerance", tolerance_db)
+    repeatability_db = non_negative("repeatability", repeatability_db)
     visited = []
     measurements = {}
     nf_by_code = {}
+    fitted = {}
 
     def nf(code):
+        nonlocal fitted
         if not 0 <= code < CODES:
             return math.inf
         if code not in nf_by_code:
@@ -111,46 +176,55 @@ def pick(measure, tolerance_db=TOLERANCE_DB):
                 raise DataError(f"code {code}: {error}") from error
             visited.append(code)
             measurements[code] = (gain_db, noise_nv)
-            check_shape(nf_by_code)
-        return nf_by_code[code]
+            fitted = check_shape(nf_by_code, repeatability_db)
+        return fitted[code]
 
     # MINIMUM
     low, high = -2, CODES
     best, probe = low + 13, high - 13
     while high - low > 2:
         left, right = sorted((best, probe))
-        if best in nf_by_code and probe not in nf_by_code and len(visited) + 1 + edge_cost(nf_by_code, best, tolerance_db) > BUDGET:
+        if best in nf_by_code and probe not in nf_by_code and len(visited) + 1 + edge_cost(fitted, tolerance_db) > BUDGET:
             break
         if nf(left) <= nf(right):
             high, best = right, left
         else:
             low, best = left, right
         probe = low + high - best
-    limit = nf(best) + tolerance_db
+    nf(best)
 
     # TOLERANCE EDGE
     # The lower part of each cut is a power of two: the worst case stays
-    # the same and an edge near the minimum costs fewer codes.
-    edge, outside = edge_bracket(nf_by_code, best, limit)
+    # the same and an edge near the minimum costs fewer codes. Each code
+    # measured moves the fit, so the bracket is taken again.
+    edge, outside = edge_bracket(fitted, tolerance_db)
     while edge - outside > 1:
-        middle = outside + (1 << ((edge - outside - 1).bit_length() - 1))
-        if nf(middle) <= limit:
-            edge = middle
-        else:
-            outside = middle
-    return Trim(edge, nf_by_code[edge], visited, measurements)
+        nf(outside + (1 << ((edge - outside - 1).bit_length() - 1)))
+        edge, outside = edge_bracket(fitted, tolerance_db)
+    return Trim(edge, nf_by_code[edge], visited, measurements, fitted, min(fitted.values()) + tolerance_db)
 
 
-def edge_bracket(nf_by_code, best, limit):
-    """Lowest measured code within the limit, at or below best, and the highest measured code under it."""
-    edge = min(code for code in nf_by_code if code <= best and nf_by_code[code] <= limit)
-    outside = max((code for code in nf_by_code if code < edge), default=-1)
+def non_negative(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise DataError(f"{name} {value!r} is not a number") from error
+    if not (math.isfinite(value) and value >= 0):
+        raise DataError(f"{name} {value} dB is not a non-negative number")
+    return value
+
+
+def edge_bracket(fitted, tolerance_db):
+    """Lowest measured code whose fitted NF lies within the tolerance of the lowest, and the highest measured code under it."""
+    limit = min(fitted.values()) + tolerance_db
+    edge = min(code for code in fitted if fitted[code] <= limit)
+    outside = max((code for code in fitted if code < edge), default=-1)
     return edge, outside
 
 
-def edge_cost(nf_by_code, best, tolerance_db):
+def edge_cost(fitted, tolerance_db):
     """Codes the edge bisection can still need. A lower NF found later only narrows its bracket."""
-    edge, outside = edge_bracket(nf_by_code, best, nf_by_code[best] + tolerance_db)
+    edge, outside = edge_bracket(fitted, tolerance_db)
     return (edge - outside - 1).bit_length()
 
 
