@@ -1,6 +1,9 @@
+import zlib
+
+import numpy as np
 import pytest
 
-from tuprx import bench
+from tuprx import bench, trim
 from tuprx.wrdata import DataError
 
 
@@ -101,3 +104,58 @@ def test_failed_simulation_fails(signoff, monkeypatch):
 
 def test_usage(capsys):
     assert bench.main(["bench", "nobench"]) == 2
+
+
+# TESTER NOISE
+def test_tester_draw_is_fixed_by_corner_and_sample():
+    seed, offsets = bench.tester_draw("tt", "3")
+    assert seed == zlib.crc32(b"tt 3")
+    assert bench.tester_draw("tt", "3") == (seed, offsets)
+    assert len(offsets) == 32
+    assert bench.tester_draw("tt", "4")[1] != offsets
+    assert bench.tester_draw("ss_hot", "3")[1] != offsets
+
+
+def test_tester_draw_has_the_repeatability():
+    offsets = [offset for sample in range(100) for offset in bench.tester_draw("tt", str(sample))[1]]
+    assert np.mean(offsets) == pytest.approx(0, abs=0.005)
+    assert np.std(offsets) == pytest.approx(trim.REPEATABILITY_DB, rel=0.05)
+
+
+def test_noisy_reading_moves_the_nf_by_its_offset():
+    def tester(code):
+        return 33.0 + 0.1 * code, 40.0 + code
+    offsets = [0.01 * code - 0.1 for code in range(32)]
+    reading = bench.noisy(tester, offsets)
+    for code in (0, 7, 31):
+        assert reading(code)[0] == tester(code)[0]
+        moved = trim.noise_figure_db(*reading(code)) - trim.noise_figure_db(*tester(code))
+        assert moved == pytest.approx(offsets[code], abs=1e-12)
+
+
+class Receiver:
+    """Stands in for the model: a receiver NF falling to code 31, as at tt."""
+
+    def tester(self, code):
+        gain_db = 33.3 + 0.2 * code - 0.003 * code**2
+        return gain_db, 61.5 * 10 ** ((gain_db - 33.3) / 20) * 10 ** (-0.5 * (1 - (1 - code / 31) ** 2) / 20)
+
+
+def test_every_bench_of_a_corner_and_sample_reads_the_same_die(signoff, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", lambda deck, folder, params=None: None)
+    monkeypatch.setattr(bench.model, "from_runs", lambda folder, temp_c: Receiver())
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    first = bench.trimmed(signoff)
+    again = bench.trimmed(signoff)
+    assert first[1].code == again[1].code
+    assert first[1].visited == again[1].visited
+    assert first[2].seed == zlib.crc32(b"tt 5")
+    # The readings carry the draw: the NF read at each code visited is the model's plus its offset.
+    for code in first[1].visited:
+        read = trim.noise_figure_db(*first[1].measurements[code])
+        assert read - trim.noise_figure_db(*Receiver().tester(code)) == pytest.approx(first[2].offsets[code], abs=1e-9)
+    # A corner run with no seed is sample 0.
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert bench.trimmed(signoff)[2].seed == zlib.crc32(b"tt 0")

@@ -3,10 +3,14 @@ import os
 import re
 import subprocess
 import sys
+import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import model, post, trim
-from .wrdata import DataError
+import numpy as np
+
+from . import measure, model, post, trim
+from .wrdata import DataError, column, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -113,13 +117,45 @@ def check_load_copies():
             raise DataError(f"{copy} in the lna bench is L, W, nf = {copies[copy]}, {device} is {schematic[device]}")
 
 
+# TESTER NOISE
+# The model's readings carry no noise, and a tester's do. Each reading's NF
+# gets a Gaussian offset of the tester's repeatability, drawn once for all 32
+# codes from the corner and the sample's seed, so that every bench of one
+# corner and sample reads the same die the same way and picks the same code.
+def tester_draw(corner, sample):
+    """Seed of this corner and sample's draw, and its NF offset in dB at each code."""
+    seed = zlib.crc32(f"{corner} {sample}".encode())
+    offsets = np.random.default_rng(seed).normal(0.0, trim.REPEATABILITY_DB, trim.CODES)
+    return seed, [float(offset) for offset in offsets]
+
+
+def noisy(tester, offsets):
+    """Tester readings with each code's NF offset on its noise density."""
+    def reading(code):
+        gain_db, noise_nv = tester(code)
+        return gain_db, noise_nv * 10 ** (offsets[code] / 20)
+    return reading
+
+
+@dataclass
+class Draw:
+    corner: str
+    sample: str
+    seed: int
+    offsets: list
+
+
 # TRIM AT THIS CORNER
 def trimmed(folder):
-    """Model from the block runs, then the production procedure on its tester readings."""
+    """Model from the block runs, then the production procedure on its tester readings with the tester's noise."""
     simulate("model.sp", folder)
     receiver = model.from_runs(folder, float(environment("TEMP")))
-    result = trim.pick(receiver.tester)
-    return receiver, result
+    corner = environment("CORNER")
+    # A corner run without mismatch may carry no seed; it is sample 0.
+    sample = os.environ.get("SIGNOFF_SEED") or "0"
+    seed, offsets = tester_draw(corner, sample)
+    result = trim.pick(noisy(receiver.tester, offsets))
+    return receiver, result, Draw(corner, sample, seed, offsets)
 
 
 # TWO-TONE LEVELS
@@ -143,13 +179,39 @@ def tia_two_tone(receiver, code):
     return {"trim_code": code, "tia_tone": tone, "tia_source": receiver.source_resistance(code)}
 
 
+def trim_figures(folder, receiver, code, parameters):
+    """The trim bench's figures, and the rule read without tester noise.
+
+    The receiver NF that the rule reads, from the model's noiseless readings,
+    at the picked code over its lowest; the code that those readings would
+    pick, and its LNA NF over the best of all 32 codes. trim_curves.txt holds
+    the noiseless readings and the LNA NF by .noise at every code."""
+    figures = post.trim(folder, receiver, code, parameters)
+    readings = [receiver.tester(each) for each in range(trim.CODES)]
+    receiver_nf = [trim.noise_figure_db(*reading) for reading in readings]
+    noiseless = trim.pick(receiver.tester).code
+    path = os.path.join(folder, "trim_noise.txt")
+    table = read_table(path)
+    temp = float(environment("TEMP"))
+    lna_nf = {int(round(each)): measure.noise_figure_db(inoise, post.SOURCE_OHMS, temp)
+              for each, inoise in zip(column(table, "code", path), column(table, "inoise", path))}
+    rows = [f"{each} {gain_db:.6f} {noise_nv:.6f} {lna_nf[each]:.6f}" for each, (gain_db, noise_nv) in enumerate(readings)]
+    (Path(folder) / "trim_curves.txt").write_text("code gain_db noise_nv lna_nf_db\n" + "\n".join(rows) + "\n")
+    figures.update({
+        "rx_nf_over_lowest_db": receiver_nf[code] - min(receiver_nf),
+        "code_noiseless": noiseless,
+        "nf_loss_noiseless_db": lna_nf[noiseless] - figures["nf_best_db"],
+    })
+    return figures
+
+
 # Decks that each bench runs at the picked code, with their parameters, and
 # its figures.
 BENCHES = {
     "receiver": ([("receiver.sp", trim_code), ("model_front.sp", front_end), ("model_tia_two_tone.sp", tia_two_tone)],
                  post.receiver),
     "lna": ([("lna.sp", trim_code), ("replica_loop.sp", trim_code)], post.lna),
-    "trim": ([("trim.sp", trim_code)], post.trim),
+    "trim": ([("trim.sp", trim_code)], trim_figures),
     "tia_loop": ([("tia_loop.sp", trim_code)], post.tia_loop),
 }
 
@@ -163,7 +225,7 @@ def main(argv):
     try:
         if name == "lna":
             check_load_copies()
-        receiver, result = trimmed(folder)
+        receiver, result, draw = trimmed(folder)
         decks, figures_of = BENCHES[name]
         parameters = {}
         for deck, given in decks:
@@ -175,7 +237,11 @@ def main(argv):
     except DataError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    print(f"tester draw: SIGNOFF_CORNER {draw.corner}, SIGNOFF_SEED {os.environ.get('SIGNOFF_SEED') or 'unset'}, "
+          f"draw seed {draw.seed} (sample {draw.sample}), "
+          f"{trim.REPEATABILITY_DB} dB one sigma on each reading's NF")
     print(f"visited: {','.join(str(code) for code in result.visited)}")
+    print("read NF, dB: " + ", ".join(f"{code}: {trim.noise_figure_db(*result.measurements[code]):.4f}" for code in result.visited))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
