@@ -26,3 +26,21 @@ def write_two_tone_runs(folder, front_cubic=-2.0, tia_cubic=-3.0e3, emf=20e-3, t
 @pytest.fixture
 def two_tone_runs():
     return write_two_tone_runs
+
+
+# TRIM UNDER TESTER NOISE
+# The noise tests of the trim append one line of figures a curve; they are
+# printed at the end of the run, since pytest captures the tests' output.
+NOISE_FIGURES = []
+
+
+@pytest.fixture
+def noise_figures():
+    return NOISE_FIGURES
+
+
+def pytest_terminal_summary(terminalreporter):
+    if NOISE_FIGURES:
+        terminalreporter.section("trim under tester noise")
+        for line in NOISE_FIGURES:
+            terminalreporter.write_line(line)

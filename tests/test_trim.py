@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tuprx import trim
@@ -348,3 +349,207 @@ def test_command_line_refuses(name, capsys):
 
 def test_command_line_usage(capsys):
     assert trim.main(["trim"]) == 2
+
+
+# MISFIT POINTS
+def test_valley_misfits_match_valley_fit():
+    rows = np.random.default_rng(5).normal(size=(300, 10))
+    for count in range(1, 11):
+        expected = [trim.valley_fit(list(row[:count]))[1] for row in rows]
+        assert trim.valley_misfits(rows[:, :count]) == pytest.approx(expected, abs=1e-12)
+
+
+def test_misfit_points_hold_their_odds():
+    # A fresh 2 10^5 draws of a flat curve: at 10^-5 about 2 exceed each point; 20 would be ten times the odds.
+    generator = np.random.default_rng(2)
+    for count in range(1, 11):
+        misfits = trim.valley_misfits(generator.normal(size=(200000, count)))
+        assert np.sum(misfits > trim.MISFIT_POINTS[count - 1]) <= 20
+    # One, two and three readings: any one or two fall then rise; three only when the middle one is not the highest.
+    assert trim.MISFIT_POINTS[:2] == (0.0, 0.0)
+    assert 0 < trim.MISFIT_POINTS[2] < trim.MISFIT_POINTS[-1]
+
+
+def test_misfit_points_generator():
+    points = trim.misfit_points(draws=20000, seed=1, odds=1e-3)
+    assert len(points) == trim.BUDGET
+    assert points[:2] == [0.0, 0.0]
+    assert all(low < high for low, high in zip(points[2:], points[3:]))
+
+
+# TESTER NOISE
+# Each curve is read DRAWS times, each draw with its own fixed seed (1 to
+# DRAWS): a Gaussian offset of the tester's repeatability on every code's NF.
+# The share refused and the worst NF loss of the picks are printed at the
+# end of the run (conftest), with every draw that misses by its seed.
+# A pick misses when its NF lies more than the tolerance and ALLOWANCE_DB over
+# the lowest NF of the curve read exactly, or when it lies above the lowest
+# code within the tolerance less ALLOWANCE_DB (power given away). The
+# allowance is four sigma of the difference of two readings: the edge is a
+# reading against the lowest. An honest curve refused is a miss; so is a
+# pick on a curve that must be refused.
+DRAWS = 300
+ALLOWANCE_DB = 4 * math.sqrt(2) * trim.REPEATABILITY_DB
+
+
+def offsets(seed):
+    return np.random.default_rng(seed).normal(0.0, trim.REPEATABILITY_DB, 32)
+
+
+def draws(readings):
+    """(seed, result or the refusal's text) for every draw."""
+    outcomes = []
+    for seed in range(1, DRAWS + 1):
+        offset = offsets(seed)
+        def measure(code):
+            gain_db, noise_nv = readings[code]
+            return gain_db, noise_nv * 10 ** (offset[code] / 20)
+        try:
+            outcomes.append((seed, trim.pick(measure)))
+        except DataError as error:
+            outcomes.append((seed, str(error)))
+    return outcomes
+
+
+def listed(misses):
+    return "; ".join(misses[:12]) + (f"; and {len(misses) - 12} more" if len(misses) > 12 else "") if misses else "none"
+
+
+def judge(name, readings, nf, outcomes, noise_figures):
+    """Misses of the rule on the curve nf (dB by code), with its figures printed."""
+    lowest = min(nf)
+    rule = min(code for code in range(32) if nf[code] <= lowest + trim.TOLERANCE_DB)
+    highest = min(code for code in range(32) if nf[code] <= lowest + trim.TOLERANCE_DB - ALLOWANCE_DB)
+    picks = [(seed, result.code) for seed, result in outcomes if not isinstance(result, str)]
+    refused = [f"seed {seed} refused" for seed, result in outcomes if isinstance(result, str)]
+    misses = refused + [f"seed {seed} code {code}, {nf[code] - lowest:.3f} dB" for seed, code in picks
+                        if nf[code] - lowest > trim.TOLERANCE_DB + ALLOWANCE_DB or code > highest]
+    codes = [code for seed, code in picks]
+    worst = max((nf[code] - lowest for code in codes), default=float("nan"))
+    noise_figures.append(
+        f"{name}: {DRAWS} draws, refused {len(refused)} ({100 * len(refused) / DRAWS:.1f}%), "
+        f"picks {min(codes, default='-')} to {max(codes, default='-')} (exact {rule}), "
+        f"worst NF loss {worst:.3f} dB (bound {trim.TOLERANCE_DB + ALLOWANCE_DB:.3f}), misses {len(misses)}: {listed(misses)}")
+    return misses
+
+
+def refusals(name, outcomes, noise_figures):
+    """Misses on a curve that must be refused: every pick."""
+    picked = [f"seed {seed} code {result.code}" for seed, result in outcomes if not isinstance(result, str)]
+    noise_figures.append(
+        f"{name}: {DRAWS} draws, refused {DRAWS - len(picked)} ({100 * (DRAWS - len(picked)) / DRAWS:.1f}%), "
+        f"misses {len(picked)}: {listed(picked)}")
+    return picked
+
+
+def readings_of(curve):
+    return [reading(code, nf_db) for code, nf_db in enumerate(curve)]
+
+
+def flat_bottom():
+    return [5.0 - 0.1 * code if code < 9 else 4.1 if code <= 23 else 4.1 + 0.1 * (code - 23) for code in range(32)]
+
+
+SYNTHETIC = {
+    "minimum at 19": None,
+    "minimum at code 0": None,
+    "minimum at code 31": None,
+    "flat at every code": [4.5] * 32,
+    "flat from 9 to 23": flat_bottom(),
+    "edge 3, minimum 25, 0.004 dB a code": curve_with(3, 25),
+    "edge 15, minimum 20": curve_with(15, 20),
+    "edge 0, minimum 31": curve_with(0, 31),
+}
+LOGS = {"minimum at 19": "tester_minimum_middle.txt", "minimum at code 0": "tester_minimum_code0.txt",
+        "minimum at code 31": "tester_minimum_code31.txt"}
+
+
+@pytest.mark.parametrize("name", SYNTHETIC)
+def test_noise_on_synthetic_curves(name, noise_figures):
+    if name in LOGS:
+        log = trim.read_tester_log(CASES / LOGS[name])
+        readings = [log[code] for code in range(32)]
+    else:
+        readings = readings_of(SYNTHETIC[name])
+    nf = [trim.noise_figure_db(*values) for values in readings]
+    misses = judge(f"synthetic, {name}", readings, nf, draws(readings), noise_figures)
+    assert not misses
+
+
+def curves(corner):
+    """Model readings and LNA NF by .noise, by code, from a trim bench run (tests/cases)."""
+    lines = [line.split() for line in (CASES / f"trim_curves_{corner}.txt").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    assert lines[0] == ["code", "gain_db", "noise_nv", "lna_nf_db"]
+    rows = sorted((int(code), float(gain), float(noise), float(lna)) for code, gain, noise, lna in lines[1:])
+    assert [row[0] for row in rows] == list(range(32))
+    return [(gain, noise) for code, gain, noise, lna in rows], [lna for code, gain, noise, lna in rows]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_noise_on_extracted_core_curves(corner, noise_figures):
+    readings, lna = curves(corner)
+    outcomes = draws(readings)
+    # The rule on the receiver NF that the model's readings give.
+    receiver = [trim.noise_figure_db(*values) for values in readings]
+    misses = judge(f"extracted core, {corner}, receiver NF read through the model", readings, receiver, outcomes, noise_figures)
+    # The specification's row: the LNA NF by .noise at the pick within 0.3 dB of its best.
+    picks = [(seed, result.code) for seed, result in outcomes if not isinstance(result, str)]
+    losses = [(lna[code] - min(lna), seed, code) for seed, code in picks]
+    over = [f"seed {seed} code {code}, {loss:.3f} dB" for loss, seed, code in losses if loss > trim.TOLERANCE_DB]
+    noise_figures.append(
+        f"extracted core, {corner}, LNA NF by .noise at the pick: worst loss {max(losses)[0]:.3f} dB "
+        f"(row 0.3, best code {lna.index(min(lna))}), misses {len(over)}: {listed(over)}")
+    assert not misses and not over
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_noise_on_lna_curves_at_a_fixed_gain(corner, noise_figures):
+    # The design review's case: the LNA NF by .noise read as if it were the receiver's, at 35 dB.
+    readings, lna = curves(corner)
+    fixed = [(35.0, math.sqrt(10 ** (nf_db / 10) * SOURCE) * 10 ** (35.0 / 20) / 1e-9) for nf_db in lna]
+    nf = [trim.noise_figure_db(*values) for values in fixed]
+    misses = judge(f"extracted core, {corner}, LNA NF at a fixed gain", fixed, nf, draws(fixed), noise_figures)
+    assert not misses
+
+
+def two_valleys(hump_db=0.5):
+    # 4.5 dB at codes 11 and 19, the first two codes read, with a hump at 15.
+    return [4.5 + hump_db * math.sin(math.pi * (code - 11) / 8) ** 2 if 11 <= code <= 19 else 4.5 + 0.05 * abs(code - 15) - 0.2
+            for code in range(32)]
+
+
+def zigzag(step_db):
+    return [4.5 + step_db * (code % 2) + 0.01 * code for code in range(32)]
+
+
+# The search reads towards the lower NF only, so a curve that rises then falls
+# with its peak between the first two codes read is never seen as one (nor
+# was it before); these curves show their shape in the codes read. Features
+# of 0.5 dB and less are listed misses: the valley fit takes a few readings
+# 0.3 dB off a valley for reading noise.
+BROKEN = {
+    "two valleys, a hump of 0.7 dB between them": (two_valleys(0.7), None),
+    "zigzag of 0.7 dB": (zigzag(0.7), None),
+    "two valleys, a hump of 0.5 dB between them": (two_valleys(0.5), "about 2% of draws pick a code in one valley"),
+    "zigzag of 0.3 dB, as in test_zigzag_fails": (zigzag(0.3), "about a third of draws pick a code"),
+}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(reason=f"listed miss: {miss}", strict=True)) if miss else name
+    for name, (curve, miss) in BROKEN.items()])
+def test_noise_on_curves_that_do_not_fall_then_rise(name, noise_figures):
+    readings = readings_of(BROKEN[name][0])
+    outcomes = draws(readings)
+    misses = refusals(f"must be refused, {name}", outcomes, noise_figures)
+    assert all("fall then rise" in result for seed, result in outcomes if isinstance(result, str))
+    assert not misses
+
+
+def test_second_valley_fails():
+    # Read exactly, the two valleys of 4.5 dB at 11 and 19 with a hump of 0.5 dB at 15.
+    station = Station(two_valleys())
+    with pytest.raises(trim.TrimError, match="within the tester's repeatability"):
+        trim.pick(station)
+    assert len(station.asked) <= 10

@@ -2,6 +2,8 @@ import math
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 from .measure import BOLTZMANN, T0
 from .wrdata import DataError
 
@@ -17,13 +19,16 @@ HEADER = ["code", "gain_db", "noise_nv"]
 # reading repeats to about 0.05 dB of NF at best.
 REPEATABILITY_DB = 0.05
 
-# Upper 1e-4 points of chi-square with 1 to 10 degrees of freedom. Readings
-# whose misfit to the nearest curve that falls then rises, in units of the
-# repeatability, exceeds the point for their count are refused. That fit is
-# never further from the readings than the die's true curve is, so an honest
-# die's misfit is at most chi-square of the count, and each check refuses one
-# at most once in 10^4.
-CHI_SQUARE = (15.14, 18.42, 21.11, 23.51, 25.74, 27.86, 29.88, 31.83, 33.72, 35.56)
+# Points of the valley fit's misfit, in units of the repeatability squared,
+# for 1 to 10 codes read: readings of a flat curve exceed them once in 10^5
+# checks (misfit_points, 10^7 draws from seed 1). Flat is where the fit pools
+# most, the least favourable case for a monotone fit, so an honest die
+# should pass each check at least as often, and the ten checks of a die
+# refuse it at most once in 10^4. Generated: python3 -m tuprx.trim
+# --misfit-points.
+MISFIT_ODDS = 1e-5
+MISFIT_DRAWS = 10**7
+MISFIT_POINTS = (0.00, 0.00, 11.87, 14.52, 16.39, 18.51, 20.25, 21.71, 24.27, 25.57)
 
 
 class TrimError(DataError):
@@ -115,15 +120,53 @@ def check_shape(nf_by_code, repeatability_db=REPEATABILITY_DB):
         strict_shape(nf_by_code)
         return dict(nf_by_code)
     codes = sorted(nf_by_code)
-    if len(codes) > len(CHI_SQUARE):
-        raise TrimError(f"{len(codes)} codes measured; the shape check holds points for {len(CHI_SQUARE)}")
+    if len(codes) > len(MISFIT_POINTS):
+        raise TrimError(f"{len(codes)} codes measured; the shape check holds points for {len(MISFIT_POINTS)}")
     fit, misfit = valley_fit([nf_by_code[code] for code in codes])
     misfit /= repeatability_db**2
-    if misfit > CHI_SQUARE[len(codes) - 1]:
+    point = MISFIT_POINTS[len(codes) - 1]
+    if misfit > point:
         raise TrimError(
             f"NF does not fall then rise within the tester's repeatability of {repeatability_db} dB over the codes "
-            f"measured ({listing(nf_by_code)} dB): misfit {misfit:.1f} against {CHI_SQUARE[len(codes) - 1]}")
+            f"measured ({listing(nf_by_code)} dB): misfit {misfit:.1f} against {point}")
     return dict(zip(codes, fit))
+
+
+# MISFIT POINTS
+def rising_misfits(rows):
+    """Misfit of the least-squares fit that never falls, for each row at once.
+
+    The fit at i is the largest over j <= i of the smallest mean of rows j to k, k >= i."""
+    count, length = rows.shape
+    sums = np.concatenate([np.zeros((count, 1)), np.cumsum(rows, axis=1)], axis=1)
+    misfit = np.zeros(count)
+    for i in range(length):
+        fit = None
+        for j in range(i + 1):
+            lowest = None
+            for k in range(i, length):
+                mean = (sums[:, k + 1] - sums[:, j]) / (k - j + 1)
+                lowest = mean if lowest is None else np.minimum(lowest, mean)
+            fit = lowest if fit is None else np.maximum(fit, lowest)
+        misfit += (rows[:, i] - fit) ** 2
+    return misfit
+
+
+def valley_misfits(rows):
+    """Misfit of valley_fit for each row at once."""
+    return np.min([rising_misfits(-rows[:, :split]) + rising_misfits(rows[:, split:])
+                   for split in range(rows.shape[1] + 1)], axis=0)
+
+
+def misfit_points(draws=MISFIT_DRAWS, seed=1, odds=MISFIT_ODDS, chunk=10**6):
+    """Misfits that readings of a flat curve with unit noise exceed with these odds, for 1 to BUDGET codes."""
+    generator = np.random.default_rng(seed)
+    points = []
+    for count in range(1, BUDGET + 1):
+        misfits = np.concatenate([valley_misfits(generator.normal(size=(min(chunk, draws - start), count)))
+                                  for start in range(0, draws, chunk)])
+        points.append(float(np.quantile(misfits, 1 - odds)))
+    return points
 
 
 # SEARCH
@@ -275,8 +318,12 @@ def from_log(measurements, path):
 
 
 def main(argv):
+    if argv[1:] == ["--misfit-points"]:
+        points = ", ".join(f"{point:.2f}" for point in misfit_points())
+        print(f"MISFIT_POINTS = ({points})")
+        return 0
     if len(argv) != 2:
-        print("usage: python3 -m tuprx.trim LOG", file=sys.stderr)
+        print("usage: python3 -m tuprx.trim LOG, or python3 -m tuprx.trim --misfit-points", file=sys.stderr)
         return 2
     path = argv[1]
     try:
