@@ -60,6 +60,16 @@ let m4_margin = $saturated4 / i(vcopy4)
 echo "m3_sat_margin m4_sat_margin" > lna_margins.txt
 echo "$&m3_margin $&m4_margin" >> lna_margins.txt
 
+* IBCG OUTPUT
+* lna_ibcg.txt: Vds and BSIM's Vdsat of the bias block's ibcg output device,
+* columns named by its instance. This is the schematic path; the bench finds
+* the device by its nets in the netlist and stops when this deck does not
+* measure it, as it will once the bias block is drawn and renumbered.
+let ibcg_vds = @m.x1.xbias.xmpbcg.msky130_fd_pr__pfet_01v8[vds]
+let ibcg_vdsat = @m.x1.xbias.xmpbcg.msky130_fd_pr__pfet_01v8[vdsat]
+echo "xmpbcg_vds xmpbcg_vdsat" > lna_ibcg.txt
+echo "$&ibcg_vds $&ibcg_vdsat" >> lna_ibcg.txt
+
 * MATCH
 * s11.txt: frequency, real and imaginary v(rfin); S11 = 2 v(rfin) - 1.
 * 0.5 to 1.5 GHz in 25 MHz steps, for the datasheet; the row reads 1 GHz.

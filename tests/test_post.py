@@ -22,7 +22,7 @@ def write_table(path, names, columns):
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "lna_schematic_devices.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "macro_schematic_devices.spice"))
 
 
 # TABLE READER
@@ -76,6 +76,8 @@ def lna_case(folder):
     write_table(folder / "s11.txt", ["frequency", "v(rfin)", "v(rfin)"], [[0.975e9, 1e9, 1.025e9], [0.5, 2 / 3, 0.5], [0.0] * 3])
     write_table(folder / "lna_noise.txt", ["frequency", "inoise_spectrum"], [[1e9], [inoise]])
     write_table(folder / "lna_margins.txt", ["m3_sat_margin", "m4_sat_margin"], [[2.5], [1.6]])
+    # A PMOS at Vds -0.30 V with Vdsat -0.17 V: 130 mV from the triode edge.
+    write_table(folder / "lna_ibcg.txt", ["xmpbcg_vds", "xmpbcg_vdsat"], [[-0.30], [-0.17]])
     # A loop gain of 3 with one pole at 1 MHz comes nearest -1 at high frequency: min |1 + T| = 1.
     frequency = np.logspace(3, 10, 141)
     loop = 3 / (1 + 1j * frequency / 1e6)
@@ -103,6 +105,7 @@ def test_lna_figures(tmp_path, corner):
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
     assert figures["model_nf_db"] == pytest.approx(3.0)
     assert figures["m4_sat_margin"] == pytest.approx(1.6)
+    assert figures["ibcg_sat_margin_mv"] == pytest.approx(130.0)
     assert figures["replica_modulus_margin"] == pytest.approx(1.0, abs=1e-3)
     assert figures["replica_peak_loop_gain"] == pytest.approx(3.0, rel=1e-3)
     assert figures["share_m1_pct"] == pytest.approx(9.0)
@@ -137,6 +140,66 @@ def test_lna_shares_missing_group_fail(tmp_path, corner):
     shares_table(tmp_path, 10.0, {"onoise.m.x1.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8": 3.0, "onoise_rsource": 5.0})
     with pytest.raises(DataError, match="m2"):
         post.lna(str(tmp_path), Model(), 21, {})
+
+
+def test_lna_ibcg_output_in_triode_is_negative(tmp_path, corner):
+    lna_case(tmp_path)
+    write_table(tmp_path / "lna_ibcg.txt", ["xmpbcg_vds", "xmpbcg_vdsat"], [[-0.148], [-0.194]])
+    assert post.lna(str(tmp_path), Model(), 21, {})["ibcg_sat_margin_mv"] == pytest.approx(-46.0)
+
+
+def test_lna_missing_ibcg_file_fails(tmp_path, corner):
+    lna_case(tmp_path)
+    (tmp_path / "lna_ibcg.txt").unlink()
+    with pytest.raises(DataError, match="lna_ibcg.txt"):
+        post.lna(str(tmp_path), Model(), 21, {})
+
+
+def test_lna_garbled_ibcg_file_fails(tmp_path, corner):
+    lna_case(tmp_path)
+    (tmp_path / "lna_ibcg.txt").write_text((CASES / "garbled_ibcg.txt").read_text())
+    with pytest.raises(DataError, match="unparsed"):
+        post.lna(str(tmp_path), Model(), 21, {})
+
+
+def test_lna_ibcg_of_another_device_fails(tmp_path, corner):
+    # The deck measured a device that the netlist does not name as the ibcg output.
+    lna_case(tmp_path)
+    write_table(tmp_path / "lna_ibcg.txt", ["xmpfeed_vds", "xmpfeed_vdsat"], [[-0.30], [-0.17]])
+    with pytest.raises(DataError, match="xmpbcg"):
+        post.lna(str(tmp_path), Model(), 21, {})
+
+
+def test_ibcg_outputs_of_schematic():
+    assert post.ibcg_outputs((CASES / "macro_schematic_devices.spice").read_text()) == ["xmpbcg"]
+
+
+def test_ibcg_outputs_of_drawn_bias():
+    # Both pieces, either orientation; the pull-up on the gate line stays out.
+    assert post.ibcg_outputs((CASES / "bias_drawn_devices.spice").read_text()) == ["x0", "x2"]
+
+
+def test_ibcg_margin_takes_the_worst_piece():
+    table = {"x0_vds": np.array([-0.30]), "x0_vdsat": np.array([-0.17]),
+             "x2_vds": np.array([-0.25]), "x2_vdsat": np.array([-0.17])}
+    assert post.ibcg_margin_mv(table, ["x0", "x2"]) == pytest.approx(80.0)
+
+
+def test_drawn_bias_against_the_schematic_path_fails():
+    table = {"xmpbcg_vds": np.array([-0.30]), "xmpbcg_vdsat": np.array([-0.17])}
+    devices = post.ibcg_outputs((CASES / "bias_drawn_devices.spice").read_text())
+    with pytest.raises(DataError, match="x0, x2 in the netlist"):
+        post.ibcg_margin_mv(table, devices)
+
+
+def test_ibcg_outputs_without_bias_fail():
+    with pytest.raises(DataError, match="no bias block"):
+        post.ibcg_outputs((CASES / "lna_schematic_devices.spice").read_text())
+
+
+def test_ibcg_outputs_without_the_device_fail():
+    with pytest.raises(DataError, match="no PMOS"):
+        post.ibcg_outputs(".subckt bias vdd vss ibcg\nXM1 ibcg g vss vss sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n")
 
 
 def test_lna_groups_of_schematic():

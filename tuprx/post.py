@@ -65,6 +65,40 @@ def lna_groups(text):
                 groups[name].append(f"{prefix}{words[0]}.")
     return groups
 
+# IBCG OUTPUT
+# The bias block's ibcg output: a PMOS from vdd to the ibcg pin. Found by its
+# nets, so that a drawn bias, whose devices are renumbered, is not read as the
+# schematic.
+def ibcg_outputs(text):
+    """Instance names of the PMOS devices from vdd to ibcg in the bias block."""
+    cells = subcircuits(text)
+    if "bias" not in cells:
+        raise DataError("the netlist holds no bias block")
+    found = []
+    for words in cells["bias"]:
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if model != 5 or "pfet_01v8" not in words[model]:
+            continue
+        if {words[1], words[3]} == {"ibcg", "vdd"}:
+            found.append(words[0])
+    if not found:
+        raise DataError("no PMOS from vdd to ibcg in the bias block")
+    return found
+
+
+def ibcg_margin_mv(table, devices, path=""):
+    """Least |Vds| - |Vdsat| over the ibcg output's devices, mV."""
+    margins = []
+    for device in devices:
+        for key in ("vds", "vdsat"):
+            if f"{device}_{key}" not in table:
+                raise DataError(f"{path}: the ibcg output is {', '.join(devices)} in the netlist, "
+                                f"but the deck measured {', '.join(table)}")
+        vds = single(table, f"{device}_vds", path)
+        vdsat = single(table, f"{device}_vdsat", path)
+        margins.append(abs(vds) - abs(vdsat))
+    return 1e3 * min(margins)
+
 # RECEIVER TRANSIENT WINDOWS
 EDGE_AFTER = 40e-9
 IDLE_START, IDLE_STOP = 10e-9, 49e-9
@@ -163,7 +197,10 @@ def lna(folder, model, code, parameters):
     margins = read_table(margins_path)
     shares_path = os.path.join(folder, "lna_shares.txt")
     with open(corner("NETLIST", str)) as handle:
-        groups = lna_groups(handle.read())
+        netlist = handle.read()
+    groups = lna_groups(netlist)
+    ibcg_path = os.path.join(folder, "lna_ibcg.txt")
+    ibcg_margin = ibcg_margin_mv(read_table(ibcg_path), ibcg_outputs(netlist), ibcg_path)
     shares = measure.noise_shares(read_table(shares_path), groups)
     return {
         "s11_db": measure.s11_db(port),
@@ -174,6 +211,7 @@ def lna(folder, model, code, parameters):
         "replica_peak_loop_gain": float(np.max(np.abs(replica_loop))),
         "m3_sat_margin": single(margins, "m3_sat_margin", margins_path),
         "m4_sat_margin": single(margins, "m4_sat_margin", margins_path),
+        "ibcg_sat_margin_mv": ibcg_margin,
         **{f"share_{name}_pct": 100 * value for name, value in shares.items()},
     }
 

@@ -251,7 +251,7 @@ C {lab_pin.sym} 1120 2580 0 1 {name=l107 lab=cascode_switch}
 C {lab_pin.sym} 1120 2550 0 1 {name=l108 lab=vss}
 T {second off device} 1040 2600 0 0 0.2 0.2 {}
 T {PMOS MIRROR} 0 2820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2950 0 0 {name=MPREF L=0.5 W=50 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 2950 0 0 {name=MPREF L=0.5 W=100 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -259,8 +259,8 @@ C {lab_pin.sym} 120 2980 0 1 {name=l109 lab=pmos_reference_mid}
 C {lab_pin.sym} 80 2950 0 0 {name=l110 lab=pmos_gate}
 C {lab_pin.sym} 120 2920 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 120 2950 0 1 {name=l112 lab=vdd}
-T {100 uA at 1 uA/sq for headroom} 40 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2950 0 0 {name=MPREFC L=0.3 W=30.0 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+T {100 uA at 0.5 uA/sq: Vdsat of the ibcg output} 40 3000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2950 0 0 {name=MPREFC L=0.3 W=60 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 580 2950 0 0 {name=l114 lab=pmos_cascode}
 C {lab_pin.sym} 620 2920 0 1 {name=l115 lab=pmos_reference_mid}
 C {lab_pin.sym} 620 2950 0 1 {name=l116 lab=vdd}
 T {short cascode, light bias line} 540 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2950 0 0 {name=MPCASBIAS L=0.5 W=3 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2950 0 0 {name=MPCASBIAS L=0.5 W=6 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 80 3350 0 0 {name=l126 lab=enable}
 C {lab_pin.sym} 120 3320 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 120 3350 0 1 {name=l128 lab=vdd}
 T {cascode to off rail} 40 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3350 0 0 {name=MPBCG L=0.5 W=40 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 3350 0 0 {name=MPBCG L=0.5 W=80 nf=32 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -304,8 +304,8 @@ C {lab_pin.sym} 620 3380 0 1 {name=l129 lab=ibcg}
 C {lab_pin.sym} 580 3350 0 0 {name=l130 lab=pmos_gate}
 C {lab_pin.sym} 620 3320 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 620 3350 0 1 {name=l132 lab=vdd}
-T {80 uA, 16 units of 5 uA; no cascode, the pin sits 0.1 V below vdd at ss_cold} 540 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3350 0 0 {name=MPFEED L=0.5 W=50 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+T {80 uA, 32 units of 2.5 uA; no cascode, the pin sits 0.27 V below vdd at ss_cold} 540 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3350 0 0 {name=MPFEED L=0.5 W=100 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 1580 3350 0 0 {name=l138 lab=pmos_gate}
 C {lab_pin.sym} 1620 3320 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1620 3350 0 1 {name=l140 lab=vdd}
 T {100 uA into NMOS diode} 1540 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3750 0 0 {name=MPFEEDC L=0.3 W=30.0 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 3750 0 0 {name=MPFEEDC L=0.3 W=60 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 1620 4550 0 1 {name=l175 lab=vss}
 T {cascode, same unit} 1540 4600 0 0 0.2 0.2 {}
 T {COMMON MODE REFERENCE} 0 4820 0 0 0.4 0.4 {}
 T {vcm is half of an NMOS Vgs taken near its zero-TC density. A divider of equal units cancels the resistor corner, which would move an IR drop by 15%.} 700 4830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 4950 0 0 {name=MPVCM L=0.5 W=12.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 4950 0 0 {name=MPVCM L=0.5 W=25 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -403,7 +403,7 @@ C {lab_pin.sym} 80 4950 0 0 {name=l177 lab=pmos_gate}
 C {lab_pin.sym} 120 4920 0 1 {name=l178 lab=vdd}
 C {lab_pin.sym} 120 4950 0 1 {name=l179 lab=vdd}
 T {25 uA, five units} 40 5000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 4950 0 0 {name=MPVCMC L=0.3 W=7.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 4950 0 0 {name=MPVCMC L=0.3 W=15 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -18,15 +18,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=s}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rfin}
 T {Cin 36 pF, 4.4 ohm at 1 GHz: S11 at ff_cold; bottom plate on rfin, the low side} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M1 L=0.15 W=60 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M1 L=0.15 W=48 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 270 -30 0 1 {name=l3 lab=o1}
 C {lab_pin.sym} 230 0 0 0 {name=l4 lab=ibcg}
 C {lab_pin.sym} 270 30 0 1 {name=l5 lab=s}
-C {lab_pin.sym} 270 0 0 1 {name=l6 lab=vss}
-T {gm1 + gmb1 18.5 mS at 1.74 mA, the match with the sink} 310 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 0 0 1 {name=l6 lab=s}
+T {16 fingers of M5 at 80 uA each; body on s in its own p-well: no gmb1, and Vb1 0.06 V lower at ss} 310 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R2 W=5.73 L=4.13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=s}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=vss}
@@ -49,13 +49,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l14 lab=ibcg}
 C {lab_pin.sym} -20 300 0 0 {name=l15 lab=ibcg}
 C {lab_pin.sym} 20 330 0 1 {name=l16 lab=rep1}
-C {lab_pin.sym} 20 300 0 1 {name=l17 lab=vss}
-T {1/20 of M1, one finger} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=R3 W=1.41 L=27.31 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 20 300 0 1 {name=l17 lab=rep1}
+T {1/16 of M1, one finger, body on rep1 as M1's on s} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=R3 W=1.41 L=20.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 270 0 1 {name=l18 lab=rep1}
 C {lab_pin.sym} 250 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 230 300 0 0 {name=l20 lab=vss}
-T {6.6 kohm, 20 x sink} 290 280 0 0 0.2 0.2 {}
+T {4.9 kohm, 16 x sink with the heads} 290 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 1 {name=l21 lab=ibcg}
 C {lab_pin.sym} 500 330 0 1 {name=l22 lab=vss}
@@ -141,9 +141,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 1170 0 1 {name=l56 lab=z}
 C {lab_pin.sym} 480 1200 0 0 {name=l57 lab=ibcg}
 C {lab_pin.sym} 520 1230 0 1 {name=l58 lab=rep2}
-C {lab_pin.sym} 520 1200 0 1 {name=l59 lab=vss}
-T {copy of M5, 80 uA from ibcg} 560 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=R4 W=1.41 L=27.31 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1200 0 1 {name=l59 lab=rep2}
+T {copy of M5 with its body on rep2, 80 uA from ibcg} 560 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=R4 W=1.41 L=20.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 1170 0 1 {name=l60 lab=rep2}
 C {lab_pin.sym} 750 1230 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 730 1200 0 0 {name=l62 lab=vss}
