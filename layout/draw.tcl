@@ -53,3 +53,54 @@ proc generated {gencell args} {
     }
     return $::defs($key)
 }
+
+# CONTACT ARRAYS
+# Magic fills a contact area with cuts: border, cut and spacing of each type
+# (the kit's tech file), and the metal each joins. A via drawn at its least
+# size is one cut; DC paths take arrays sized for their current.
+array set cut_rule {
+    mcon {0 0.17 0.19 li m1 0.0 0.06}
+    via1 {0.055 0.15 0.17 m1 m2 0.06 0.06}
+    via2 {0.04 0.2 0.2 m2 m3 0.1 0.1}
+    via3 {0.06 0.2 0.2 m3 m4 0.1 0.1}
+    via4 {0.19 0.8 0.8 m4 m5 0.1 0.15}
+}
+
+# Side of a contact area that holds n cuts in a row
+proc cut_span {type n} {
+    lassign $::cut_rule($type) border size space
+    expr {2 * $border + $n * $size + ($n - 1) * $space}
+}
+
+# Cuts that fit in a row along a contact area of side d
+proc cut_count {type d} {
+    lassign $::cut_rule($type) border size space
+    expr {max(0, int(floor(($d - 2 * $border + $space) / ($size + $space) + 1e-6)))}
+}
+
+# An array of nx by ny cuts centred on x y, with both metals grown round it
+proc via {type x y {nx 1} {ny 1}} {
+    lassign $::cut_rule($type) border size space lower upper grow_lower grow_upper
+    set hx [expr {[cut_span $type $nx] / 2.0}]
+    set hy [expr {[cut_span $type $ny] / 2.0}]
+    patch $lower $x $y [expr {$hx + $grow_lower}] [expr {$hy + $grow_lower}]
+    patch $upper $x $y [expr {$hx + $grow_upper}] [expr {$hy + $grow_upper}]
+    patch $type $x $y $hx $hy
+}
+
+# A contact area over the rectangle, as many cuts as fit, both metals grown
+proc via_fill {type x0 y0 x1 y1} {
+    lassign $::cut_rule($type) border size space lower upper grow_lower grow_upper
+    rect $lower [expr {$x0 - $grow_lower}] [expr {$y0 - $grow_lower}] [expr {$x1 + $grow_lower}] [expr {$y1 + $grow_lower}]
+    rect $upper [expr {$x0 - $grow_upper}] [expr {$y0 - $grow_upper}] [expr {$x1 + $grow_upper}] [expr {$y1 + $grow_upper}]
+    rect $type $x0 $y0 $x1 $y1
+}
+
+# Contacts from metal a to metal b (either order) at x y, each level an
+# array of nx by ny cuts
+proc stack_array {x y a b {nx 1} {ny 1}} {
+    if {$a > $b} {lassign [list $b $a] a b}
+    for {set n $a} {$n < $b} {incr n} {
+        via [lindex {- via1 via2 via3 via4} $n] $x $y $nx $ny
+    }
+}
