@@ -109,8 +109,13 @@ set mix_x [expr {$lna_w + $gap}]
 set mix_y [ongrid [expr {$lna_y + [lindex $mids 0] - [lindex $mids 1]}]]
 if {$mix_y < $disable_y + 2} {error "mixer at y $mix_y runs into the rails"}
 place mix mixer $mix_x $mix_y
-lassign [dict get $pin(mixer) inp] - - - width
-set width [expr {$mix_x + $width}]
+select cell mix
+lassign [box values] - - mix_w mix_h
+select clear
+set mix_w [expr {$mix_w - $mix_x}]
+set mix_h [expr {$mix_h - $mix_y}]
+# the mixer's guard ring takes 1.5 um past its right edge
+set width [expr {$mix_x + $mix_w + 1.5}]
 set height [expr {$lna_y + $lna_h}]
 
 # RAILS
@@ -124,13 +129,15 @@ set xs [expr {$x1 + 1.5}]
 rect m1 $x1 $y0 [expr {$xs + 0.3}] $y1
 stack $xs [mid $y0 $y1] 1 3
 rect m3 [expr {$xs - 0.3}] $rail [expr {$xs + 0.3}] [mid $y0 $y1]
+# The DAC's supply, up to 0.9 mA at code 31: 2 by 2 cuts a level, met5 up
+# over the lna to its vdd rail
 lassign [pin dac vdd] - - y0 x1 y1
-set xv [expr {$x1 + 2.9}]
-rect m1 $x1 $y0 [expr {$xv + 0.7}] $y1
-stack $xv [mid $y0 $y1] 1 5
-# vdd in met5 up over the lna to its vdd rail
-rect m5 [expr {$xv - 0.8}] [expr {[mid $y0 $y1] - 0.8}] [expr {$xv + 0.8}] [expr {$height - $rail / 2 + 0.8}]
-stack $xv [expr {$height - $rail / 2}] 3 5
+set xv [expr {$x1 + 3.4}]
+rect m1 $x1 $y0 [expr {$xv + 0.4}] $y1
+rect m1 [expr {$xv - 0.4}] [expr {[mid $y0 $y1] - 0.4}] [expr {$xv + 0.4}] [expr {[mid $y0 $y1] + 0.4}]
+stack_array $xv [mid $y0 $y1] 1 5 2 2
+rect m5 [expr {$xv - 1.5}] [expr {[mid $y0 $y1] - 1.5}] [expr {$xv + 1.5}] [expr {$height - $rail / 2 + 1.5}]
+stack_array $xv [expr {$height - $rail / 2}] 3 5 2 2
 # mixer vss to the core rail
 lassign [pin mix vss] n x0 y0 x1 y1
 rect m$n $x0 [expr {$rail - 1.3}] $x1 $y1
@@ -174,7 +181,41 @@ lassign [pin dac idac] n x0 y0 x1 y1
 set yi [expr {$dac_y + $dac_top + 1.2}]
 rect m$n $x0 $y1 $x1 [expr {$yi + 0.2}]
 down lna idac [expr {$yi - 0.3}]
-stack [mid $x0 $x1] $yi 2 $n
+stack_array [mid $x0 $x1] $yi 2 $n 2 2
+
+# VSS UNDER M2
+# M2's sources reach the lna's rail right under it; a met4 strap 14.5 um wide
+# takes them straight down over the trim_dac to the core's rail, with a via3
+# array at each end.
+set x0 243.0
+set x1 257.5
+rect m4 $x0 0.2 $x1 [expr {$lna_y + $rail - 0.2}]
+via_fill via3 [expr {$x0 + 0.1}] [expr {$lna_y + 0.3}] [expr {$x1 - 0.1}] [expr {$lna_y + $rail - 0.3}]
+via_fill via3 [expr {$x0 + 0.1}] 0.3 [expr {$x1 - 0.1}] [expr {$rail - 0.3}]
+
+# GUARD RING ROUND THE MIXER
+# p+ ring in the gap between the lna and the mixer and round the mixer,
+# tied to the core's vss rail at its lower left corner by its own strap.
+lassign $at(mix) mx my
+set rx0 [expr {$mx - 2.6}]
+set ry0 [expr {$my - 1.6}]
+set rx1 [expr {$mx + $mix_w + 1.0}]
+set ry1 [expr {$my + $mix_h + 1.0}]
+foreach {a0 b0 a1 b1} [list $rx0 $ry0 $rx1 [expr {$ry0 + 0.41}] $rx0 [expr {$ry1 - 0.41}] $rx1 $ry1 \
+                           $rx0 $ry0 [expr {$rx0 + 0.41}] $ry1 [expr {$rx1 - 0.41}] $ry0 $rx1 $ry1] {
+    rect psd $a0 $b0 $a1 $b1
+    rect li [expr {$a0 + 0.04}] [expr {$b0 + 0.04}] [expr {$a1 - 0.04}] [expr {$b1 - 0.04}]
+}
+rect psc [expr {$rx0 + 0.6}] [expr {$ry0 + 0.12}] [expr {$rx1 - 0.6}] [expr {$ry0 + 0.29}]
+rect psc [expr {$rx0 + 0.6}] [expr {$ry1 - 0.29}] [expr {$rx1 - 0.6}] [expr {$ry1 - 0.12}]
+rect psc [expr {$rx0 + 0.12}] [expr {$ry0 + 0.6}] [expr {$rx0 + 0.29}] [expr {$ry1 - 0.6}]
+rect psc [expr {$rx1 - 0.29}] [expr {$ry0 + 0.6}] [expr {$rx1 - 0.12}] [expr {$ry1 - 0.6}]
+set xr [expr {$rx0 + 0.205}]
+set yr [expr {$ry0 + 3.0}]
+rect mcon [expr {$xr - 0.085}] [expr {$yr - 0.5}] [expr {$xr + 0.085}] [expr {$yr + 0.5}]
+rect m1 [expr {$xr - 0.115}] [expr {$yr - 0.56}] [expr {$xr + 0.115}] [expr {$yr + 0.56}]
+stack_array $xr $yr 1 3 1 2
+rect m3 [expr {$xr - 0.3}] [expr {$rail - 0.5}] [expr {$xr + 0.3}] $yr
 
 # PORTS
 # Pins that leave on the bottom edge: trim pins and the mixer's LO pins
@@ -190,7 +231,7 @@ foreach {name index} {lop 4 lon 5} {
 }
 foreach {name index} {inp 6 inn 7} {
     lassign [pin mix $name] n x0 y0 x1 y1
-    core_pin $name $index $n $x0 $y0 $x1 $y1 e
+    core_pin $name $index $n $x0 $y0 $width $y1 e
 }
 foreach b {0 1 2 3 4} {
     down dac trim$b 0
