@@ -21,8 +21,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # array tap the n-well.
 
 # SIZES
-set ref_units 6                 ;# diode XM1
-set groups [list ref $ref_units base 31 bit0 2 bit1 4 bit2 8 bit3 16 bit4 32]
+set ref_units 5                 ;# diode XM1
+set groups [list ref $ref_units base 23 bit0 2 bit1 4 bit2 8 bit3 16 bit4 32]
 set unit_w 4
 set unit_l 0.5
 set cols 21                     ;# core, odd for a centre unit

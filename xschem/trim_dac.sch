@@ -16,7 +16,7 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=idac}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=enable}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=disable}
 T {REFERENCE AND BASE} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,8 +24,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=idac_ref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=idac_ref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {diode 6 units: the NF minimum inside the range at every corner} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=31 model=pfet_01v8 spiceprefix=X
+T {diode 5 units: 10 uA a unit, the NF minimum inside the range at every corner} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=23 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=idac_ref}
 C {lab_pin.sym} 270 30 0 1 {name=l7 lab=idac}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=vdd}
-T {base 31 units, about 150 uA at the pin} 310 -20 0 0 0.2 0.2 {}
+T {base 23 units: codes 0 to 31 span 4.6 to 17 times idac_ref, 0.4 a code} 310 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
