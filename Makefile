@@ -38,10 +38,11 @@ clean:
 
 # LAYOUT
 # Magic draws each cell from its script, run from here into build/layout;
-# rf_core's script writes its GDS too. KLayout plots the core.
+# rf_core's script writes its GDS too. KLayout plots the core and tables
+# its DC paths.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/netlist/rf_core.spice build/layout/rf_core.gds doc/rf_core_layout.png
+layout: build/netlist/rf_core.spice build/layout/rf_core.gds doc/rf_core_layout.png doc/rf_core_dc_paths.md
 
 # rf_core's schematic for LVS: its leaves, then the core, in one file
 build/netlist/rf_core.spice: build/netlist/lna.spice build/netlist/trim_dac.spice \
@@ -60,6 +61,11 @@ build/layout/rf_core.gds: build/layout/rf_core.mag
 
 doc/rf_core_layout.png: build/layout/rf_core.gds layout/plot.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
+
+# Each DC path's cuts and widths counted in the GDS against its current at
+# code 31 and ff_hot; stops on a path over the kit's limits.
+doc/rf_core_dc_paths.md: build/layout/rf_core.gds layout/dc_paths.py
+	klayout -zz -rd gds=$< -rd md=$@ -r layout/dc_paths.py > /dev/null
 
 # CROSSINGS
 # Outside CI: each block's shortest bench once at the corner crossings that

@@ -629,7 +629,8 @@ rect m3 [expr {$xi - 0.3}] 7.6 [expr {$xi + 0.3}] [band M7 0 -3.7 -0.1]
 via_fill via2 [expr {$xi - 0.2}] [expr {[row M6 0] + 0.45}] [expr {$xi + 0.2}] [expr {[row M6 0] + $band2 - 0.1}]
 via_fill via2 [expr {$xi - 0.2}] [expr {[row M7 0] - 3.5}] [expr {$xi + 0.2}] [expr {[row M7 0] - 0.3}]
 rect m2 [expr {$xi - 0.3}] [expr {[row M7 0] - 3.7}] [strip M7 0] [expr {[row M7 0] - 0.1}]
-via_fill via2 [expr {$xi - 0.2}] 7.7 [expr {$xi + 0.2}] 8.6
+rect m2 [expr {$xi - 0.3}] 7.6 [expr {$xi + 0.3}] 10.0
+via_fill via2 [expr {$xi - 0.2}] 7.7 [expr {$xi + 0.2}] 9.9
 stack [strip M15 0] $clamp_y 1 2
 rect m2 [expr {[strip M15 0] - 0.13}] $clamp_y [expr {[strip M15 0] + 0.13}] 8.1
 rect m2 [expr {$xi - 0.3}] 7.6 [expr {[strip M15 0] + 0.13}] 8.7
