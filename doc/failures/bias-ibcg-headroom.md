@@ -1,6 +1,26 @@
-# bias: ibcg output out of headroom at ss_cold
+# bias: ibcg output out of headroom at ss
 
-- Failed: in the whole macro at ss_cold the CG current came out at 1.73 mA against 2.1 mA.
-- Cause: the Vb1 replica in the lna needs its gate, which is also the ibcg pin, at 1.57 V at ss_cold (0.525 V on the sink plus the Vgs of M1 with body effect). With vdd at 1.62 V that left under 0.1 V for the cascoded PMOS output, which sat in triode.
-- Fix: the ibcg output is a single PMOS, L = 0.5, without the cascode. Its bottom sits near the 0.18 V that the cascode bias gives the reference, so it still copies the reference. CG current at ss_cold is now 2.0 mA (lna bench operating point, 47 mV across the output device), so the output is still short of saturation there.
-- Still open: a Vb1 scheme that leaves the ibcg source in saturation at ss_cold, for example a lower replica gate voltage through a level shift.
+## What failed
+
+- First cut: in the whole macro at ss_cold the CG current came out at 1.73 mA against 2.1 mA, with the cascoded ibcg output in triode.
+- After the cascode was dropped: the single PMOS output (MPBCG, L = 0.5, 80 uA at 2 uA/um) still sat 25 mV under BSIM's Vdsat at ss_cold and 46 mV under it at ss_hot (131 against 156 mV, 148 against 194 mV, schematic, code 16). The CG current drooped to 1.48 mA at ss, a 10% step in iref moved it by only 2%, and the NF minimum by transistor .noise left the DAC range at ss_hot (best code 31 on the extracted core; attempts 4 to 6 at trim_code_inside).
+
+## Cause
+
+The ibcg pin is the gate of the Vb1 replica M5: the replica's sink drop plus M5's Vgs. At ss with vdd at 1.62 V that left the output about 0.15 V, and three things took it:
+
+- body effect: M1 and its replicas had their bodies on vss, 0.5 V under their sources;
+- the sink drop: 1.74 mA over 330 ohm, about 0.55 V;
+- the mirror's density: at 2 uA/um and L = 0.5 the output needs a Vdsat of 0.16 to 0.19 V at ss.
+
+A level shift under the replica's gate cannot mend it, since the pull-up that lifts M1's gate back would carry a current that changes 15 times over the corners, and the CG current would no longer follow iref (design review, third part, finding 31).
+
+## Fix
+
+All at M1 itself, with the replica an exact copy:
+
+- M1, M5 and M11 with the body on the source, each in its own p-well in one deep n-well (lna layout): no body effect. On its own this put the ibcg pin 35 mV lower at ss_cold while it carried 6% more current, 10 mV past Vdsat: not enough.
+- M1 as 16 fingers of M5 (48 um) and R3, R4 at 16 times the sink with its heads (L = 20.1 um): the CG current is 1.30 mA at ss and 1.41 mA at tt, and the sink drop about 60 mV less. With less CG current and less capacitance at the source node, the NF at the best code falls by 0.02 to 0.17 dB at every corner and crossing (extracted core).
+- The PMOS mirror at half its density (every PMOS of the bias mirror twice as wide, 1 uA/um at the outputs): Vdsat of the output 117 mV at ss_cold and 147 mV at ss_hot.
+
+The lna bench prints the margin (ibcg_sat_margin_mv) and a project row holds it at 100 mV. On the extracted core at the trimmed code (lna bench at every corner, signoff sim): 151 mV at ss_cold, 133 mV at ss_hot, 392 mV at tt, 643 to 660 mV at ff. A 10% step in iref now moves the CG current by 7% at ss (8% at tt and ff), and the best code by .noise is 27 at ss_hot.

@@ -22,3 +22,5 @@ Every candidate was run with the trim bench's 32-code .noise sweep and the lna b
 ## Fix
 
 The sink at 330 ohm, the CG current at 1.74 mA (16 units of the ibcg output), and a DAC diode of 6 units, so that every code carries 1.5 times the CS current of the 9-unit diode. At the code that the trim picks the CS current is close to the first cut's at code 16. The NF minimum is then inside the range at every corner, and the NF at the picked code is 0.3 to 0.4 dB lower than the first cut's. The ibcg output is still short of saturation at ss_hot and ss_cold; a lower Vb1 scheme stays open (failure note on the ibcg output).
+
+Closed later at M1 itself, with the body on the source and a lower CG current (failure note on the ibcg output); the best code at ss_hot is then 27.
