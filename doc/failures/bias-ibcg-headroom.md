@@ -20,7 +20,7 @@ A level shift under the replica's gate cannot mend it, since the pull-up that li
 All at M1 itself, with the replica an exact copy:
 
 - M1, M5 and M11 with the body on the source, each in its own p-well in one deep n-well (lna layout): no body effect. On its own this put the ibcg pin 35 mV lower at ss_cold while it carried 6% more current, 10 mV past Vdsat: not enough.
-- M1 as 16 fingers of M5 (48 um) and R3, R4 at 16 times the sink with its heads (L = 20.1 um): the CG current is 1.30 mA at ss and 1.41 mA at tt, and the sink drop about 60 mV less. With less CG current and less capacitance at the source node, the NF at the best code falls by 0.02 to 0.17 dB at every corner and crossing (extracted core).
+- M1 as 16 fingers of M5 (48 um) and R3, R4 at 16 times the sink with its heads (L = 20.1 um): the CG current is 1.30 mA at ss and 1.41 mA at tt, and the sink drop about 60 mV less. With less CG current and less capacitance at the source node, the NF at the best code falls by 0.01 dB at ss_cold and 0.06 to 0.16 dB at the other corners and the ff_hot low-supply crossing (extracted core, trim and crossings benches).
 - The PMOS mirror at half its density (every PMOS of the bias mirror twice as wide, 1 uA/um at the outputs): Vdsat of the output 117 mV at ss_cold and 147 mV at ss_hot.
 
-The lna bench prints the margin (ibcg_sat_margin_mv) and a project row holds it at 100 mV. On the extracted core at the trimmed code (lna bench at every corner, signoff sim): 151 mV at ss_cold, 133 mV at ss_hot, 392 mV at tt, 643 to 660 mV at ff. A 10% step in iref now moves the CG current by 7% at ss (8% at tt and ff), and the best code by .noise is 27 at ss_hot.
+The lna bench prints the margin (ibcg_sat_margin_mv) and a project row holds it at 100 mV. On the extracted core at the trimmed code (sign-off run of tuprx): 151 mV at ss_cold, 133 mV at ss_hot, 392 mV at tt, 643 to 660 mV at ff. A 10% step in iref now moves the CG current by 7% at ss (8% at tt and ff), and the best code by .noise is 27 at ss_hot.
