@@ -28,12 +28,12 @@ x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 * give Idsat at Vsd = vdd; with vcopy at o1 or o2 they carry the load's own
 * DC current. The bench stops if their sizes differ from the schematic's.
 vsaturation vdd_saturation 0 {vdd}
-xsat3 drain3 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=8
-+ ad='int((8+1)/2)*24/8*0.29' as='int((8+2)/2)*24/8*0.29' pd='2*int((8+1)/2)*(24/8+0.29)' ps='2*int((8+2)/2)*(24/8+0.29)'
+xsat3 drain3 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=12
++ ad='int((12+1)/2)*24/12*0.29' as='int((12+2)/2)*24/12*0.29' pd='2*int((12+1)/2)*(24/12+0.29)' ps='2*int((12+2)/2)*(24/12+0.29)'
 + nrd='0.29/24' nrs='0.29/24' sa=0 sb=0 sd=0
 vcopy3 drain3 0 0
-xsat4 drain4 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=20
-+ ad='int((20+1)/2)*60/20*0.29' as='int((20+2)/2)*60/20*0.29' pd='2*int((20+1)/2)*(60/20+0.29)' ps='2*int((20+2)/2)*(60/20+0.29)'
+xsat4 drain4 0 vdd_saturation vdd_saturation sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=30
++ ad='int((30+1)/2)*60/30*0.29' as='int((30+2)/2)*60/30*0.29' pd='2*int((30+1)/2)*(60/30+0.29)' ps='2*int((30+2)/2)*(60/30+0.29)'
 + nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0
 vcopy4 drain4 0 0
 

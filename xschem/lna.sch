@@ -32,7 +32,7 @@ C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=s}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=vss}
 T {sink 330 ohm, F - 1 near Rs / R2} 540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=24 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M3 L=0.15 W=24 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 770 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 730 0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 770 30 0 1 {name=l12 lab=o1}
 C {lab_pin.sym} 770 0 0 1 {name=l13 lab=vdd}
-T {triode load, Idsat 1.6 x DC at ss_cold} 810 -20 0 0 0.2 0.2 {}
+T {triode load, Idsat 1.6 x DC at ss_cold; 2 um fingers as drawn} 810 -20 0 0 0.2 0.2 {}
 T {VB1 REPLICA} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 480 600 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 520 630 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l31 lab=vss}
 T {gm2 near 75 mS at 5 mA; with the drawn core, 700 um loses S11 at ff_cold} 560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=60 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=M4 L=0.15 W=60 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 770 570 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 730 600 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 770 630 0 1 {name=l34 lab=o2}
 C {lab_pin.sym} 770 600 0 1 {name=l35 lab=vdd}
-T {triode load; with the 6-unit DAC diode, 60 um centres the trim minimum} 810 580 0 0 0.2 0.2 {}
+T {triode load, 60 um; 2 um fingers as drawn} 810 580 0 0 0.2 0.2 {}
 T {CS REPLICA} 0 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M6 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
