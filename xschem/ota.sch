@@ -125,38 +125,38 @@ C {lab_pin.sym} 5220 0 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 5180 0 0 0 {name=l52 lab=cm_control}
 T {CMFB, 3/4 of M19: takes current from mid} 5140 70 0 0 0.2 0.2 {}
 T {SECOND STAGE} 0 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M11 L=0.25 W=46 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M11 L=0.25 W=30.7 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 270 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 20 270 0 1 {name=l53 lab=sp}
 C {lab_pin.sym} 20 330 0 1 {name=l54 lab=outp}
 C {lab_pin.sym} 20 300 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} -20 300 0 0 {name=l56 lab=ibias}
-T {source, 0.44 mA; L 0.25 keeps ibias light} -60 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M12 L=0.25 W=46 nf=9 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} -20 300 0 0 {name=l56 lab=pg1}
+T {push-pull source, 0.22 mA: gate on pg, driven from x through Cq} -60 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M12 L=0.25 W=30.7 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 270 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 420 270 0 1 {name=l57 lab=sp}
 C {lab_pin.sym} 420 330 0 1 {name=l58 lab=outn}
 C {lab_pin.sym} 420 300 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 380 300 0 0 {name=l60 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M13 L=0.2 W=200 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 380 300 0 0 {name=l60 lab=pg2}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M13 L=0.2 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 270 0 1 {name=l61 lab=outp}
-C {lab_pin.sym} 820 330 0 1 {name=l62 lab=sd}
+C {lab_pin.sym} 820 330 0 1 {name=l62 lab=sd1}
 C {lab_pin.sym} 820 300 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l64 lab=x1}
-T {driver, gm2 near 8 mS into 3 pF; L 0.2 for gain at ff_hot} 740 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M14 L=0.2 W=200 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
+T {driver, 0.2 mA; Rs brings its gm and curvature to the PMOS's} 740 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M14 L=0.2 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 270 0 1 {name=l65 lab=outn}
-C {lab_pin.sym} 1220 330 0 1 {name=l66 lab=sd}
+C {lab_pin.sym} 1220 330 0 1 {name=l66 lab=sd2}
 C {lab_pin.sym} 1220 300 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1180 300 0 0 {name=l68 lab=x2}
 C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
@@ -165,12 +165,12 @@ C {lab_pin.sym} 1600 330 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1580 300 0 0 {name=l71 lab=vss}
 T {common source, 100 ohm: CM gain down 2.5 for the loop through Rf; difference untouched} 1540 370 0 0 0.2 0.2 {}
 T {COMPENSATION} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R3 W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R3 W=5.73 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l72 lab=x1}
 C {lab_pin.sym} 0 630 0 1 {name=l73 lab=z1}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=vss}
-T {Rz 640 ohm: zero near p2} -60 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R4 W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
+T {Rz 1.3 kohm: zero on p2 of the lighter output stage} -60 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R4 W=5.73 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 0 1 {name=l75 lab=x2}
 C {lab_pin.sym} 400 630 0 1 {name=l76 lab=z2}
 C {lab_pin.sym} 380 600 0 0 {name=l77 lab=vss}
@@ -331,3 +331,118 @@ C {lab_pin.sym} 3220 1470 0 1 {name=l151 lab=mid}
 C {lab_pin.sym} 3220 1530 0 1 {name=l152 lab=vss}
 C {lab_pin.sym} 3220 1500 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 3180 1500 0 0 {name=l154 lab=disable}
+T {PUSH-PULL DRIVE} 0 1640 0 0 0.3 0.3 {}
+T {The output PMOS gates are biased from ibias through Rq and driven from x through Cq, so each side pushes and pulls with matched curvature. Rq Cq is 150 ns: the PMOS drive must hold its phase at the products near 10 MHz.} 700 1650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rq1 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l1000 lab=pg1}
+C {lab_pin.sym} 0 1830 0 1 {name=l1001 lab=pb}
+C {lab_pin.sym} -20 1800 0 0 {name=l1002 lab=vss}
+T {Rq 120 kohm: noise on pg filtered by Cq} -60 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=Rq2 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1770 0 1 {name=l1003 lab=pg2}
+C {lab_pin.sym} 400 1830 0 1 {name=l1004 lab=pb}
+C {lab_pin.sym} 380 1800 0 0 {name=l1005 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=Cq1 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 1 {name=l1006 lab=pg1}
+C {lab_pin.sym} 800 1830 0 1 {name=l1007 lab=x1}
+T {Cq 1.2 pF, ten times the PMOS gate} 740 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=Cq2 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 1 {name=l1008 lab=pg2}
+C {lab_pin.sym} 1200 1830 0 1 {name=l1009 lab=x2}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=M32 L=0.5 W=100 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1770 0 1 {name=l1010 lab=vdd}
+C {lab_pin.sym} 1620 1830 0 1 {name=l1011 lab=sp}
+C {lab_pin.sym} 1620 1800 0 1 {name=l1012 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l1013 lab=disable}
+T {header, 100 ohm: common source that keeps the CM loop through Rf under 1 above the Cq corner} 1540 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=Rs1 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1770 0 1 {name=l1014 lab=sd1}
+C {lab_pin.sym} 2000 1830 0 1 {name=l1015 lab=sd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l1016 lab=vss}
+T {Rs 290 ohm a side} 1940 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1800 0 0 {name=Rs2 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 1770 0 1 {name=l1017 lab=sd2}
+C {lab_pin.sym} 2400 1830 0 1 {name=l1018 lab=sd}
+C {lab_pin.sym} 2380 1800 0 0 {name=l1019 lab=vss}
+T {WAKE-UP} 0 2040 0 0 0.3 0.3 {}
+T {In power-down pg and x sit at vss, so Cq holds no charge. For about 150 ns after enable rises, settle holds pg on ibias, so Cq takes its charge at once and not through Rq.} 700 2050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2170 0 1 {name=l1020 lab=pg1}
+C {lab_pin.sym} 20 2230 0 1 {name=l1021 lab=vss}
+C {lab_pin.sym} 20 2200 0 1 {name=l1022 lab=vss}
+C {lab_pin.sym} -20 2200 0 0 {name=l1023 lab=disable}
+T {pg to vss} -60 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 2170 0 1 {name=l1024 lab=pg2}
+C {lab_pin.sym} 420 2230 0 1 {name=l1025 lab=vss}
+C {lab_pin.sym} 420 2200 0 1 {name=l1026 lab=vss}
+C {lab_pin.sym} 380 2200 0 0 {name=l1027 lab=disable}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 2170 0 1 {name=l1028 lab=pb}
+C {lab_pin.sym} 820 2230 0 1 {name=l1029 lab=ibias}
+C {lab_pin.sym} 820 2200 0 1 {name=l1030 lab=vss}
+C {lab_pin.sym} 780 2200 0 0 {name=l1031 lab=enable}
+T {opens Rq in power-down} 740 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=M36 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 2170 0 1 {name=l1032 lab=pg1}
+C {lab_pin.sym} 1220 2230 0 1 {name=l1033 lab=ibias}
+C {lab_pin.sym} 1220 2200 0 1 {name=l1034 lab=vss}
+C {lab_pin.sym} 1180 2200 0 0 {name=l1035 lab=settle}
+T {settle switches} 1140 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 2170 0 1 {name=l1036 lab=pg2}
+C {lab_pin.sym} 1620 2230 0 1 {name=l1037 lab=ibias}
+C {lab_pin.sym} 1620 2200 0 1 {name=l1038 lab=vss}
+C {lab_pin.sym} 1580 2200 0 0 {name=l1039 lab=settle}
+C {sky130_fd_pr/res_high_po.sym} 2000 2200 0 0 {name=Rt W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2170 0 1 {name=l1040 lab=enable}
+C {lab_pin.sym} 2000 2230 0 1 {name=l1041 lab=slow}
+C {lab_pin.sym} 1980 2200 0 0 {name=l1042 lab=vss}
+T {Rt 200 kohm, Ct 1 pF} 1940 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2200 0 0 {name=Ct model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2170 0 1 {name=l1043 lab=slow}
+C {lab_pin.sym} 2400 2230 0 1 {name=l1044 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2200 0 0 {name=M38 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 2170 0 1 {name=l1045 lab=enable}
+C {lab_pin.sym} 2820 2230 0 1 {name=l1046 lab=settle}
+C {lab_pin.sym} 2820 2200 0 1 {name=l1047 lab=vdd}
+C {lab_pin.sym} 2780 2200 0 0 {name=l1048 lab=slow}
+T {inverter fed from enable: settle stays low in power-down} 2740 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2200 0 0 {name=M39 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3220 2170 0 1 {name=l1049 lab=settle}
+C {lab_pin.sym} 3220 2230 0 1 {name=l1050 lab=vss}
+C {lab_pin.sym} 3220 2200 0 1 {name=l1051 lab=vss}
+C {lab_pin.sym} 3180 2200 0 0 {name=l1052 lab=slow}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2200 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 2170 0 1 {name=l1053 lab=settle}
+C {lab_pin.sym} 3620 2230 0 1 {name=l1054 lab=vss}
+C {lab_pin.sym} 3620 2200 0 1 {name=l1055 lab=vss}
+C {lab_pin.sym} 3580 2200 0 0 {name=l1056 lab=disable}
+T {settle to vss: the inverter has no supply in power-down} 3540 2270 0 0 0.2 0.2 {}
