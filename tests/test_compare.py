@@ -1,9 +1,11 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tuprx import compare
+from tuprx import bench, compare, model
 from tuprx.wrdata import DataError
 
 
@@ -41,3 +43,43 @@ def test_missing_run_fails(tmp_path):
 def test_usage():
     assert compare.main(["compare", "roll_off"]) == 2
     assert compare.main(["compare", "nothing"]) == 2
+
+
+# BENCH PATH
+# The model's block runs stored from one tt run of benches/model.sp stand in
+# for its simulation, and the transistor run is a written tone with 34 dB of
+# gain, so a change of the bench's interface (trim, simulate, die check)
+# fails here rather than in `make compare`.
+RUNS = Path(__file__).parent / "cases" / "model_runs_tt"
+
+
+def test_roll_off_through_the_bench(tmp_path, monkeypatch, capsys):
+    decks = []
+
+    def simulate(deck, folder, params=None):
+        decks.append(deck)
+        folder = Path(folder)
+        if deck == "model.sp":
+            for path in RUNS.glob("model_*.txt"):
+                shutil.copy(path, folder)
+            return
+        assert deck == "receiver_tones.sp" and 0 <= params["trim_code"] <= 31
+        rf = params["tone_low"]
+        intermediate = rf - model.LO_HZ
+        write_tones(folder, lambda t: 2e-3 * np.sin(2 * np.pi * rf * t), lambda t: 1e-3 * np.sin(2 * np.pi * rf * t),
+                    lambda t: 50e-3 * np.sin(2 * np.pi * intermediate * t))
+        shutil.copy(RUNS / "model_die.txt", folder / "bench_die.txt")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert compare.main(["compare", "roll_off", "10e6"]) == 0
+    assert decks == ["model.sp", "receiver_tones.sp"]
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    receiver = model.from_runs(str(tmp_path), 27.0)
+    code = int(figures["code"])
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(50), abs=0.01)
+    assert float(figures["model_gain_db"]) == pytest.approx(receiver.gain_db(code, 10e6), abs=1e-4)
+    assert float(figures["model_error_db"]) == pytest.approx(receiver.gain_db(code, 10e6) - 20 * math.log10(50), abs=0.01)

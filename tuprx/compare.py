@@ -74,7 +74,7 @@ def main(argv):
         return 2
     folder = bench.environment("DIR")
     try:
-        receiver, result = bench.trimmed(folder)
+        receiver, result, _ = bench.trimmed(folder)
         if argv[1] == "roll_off":
             figures = roll_off(folder, receiver, result.code, float(argv[2]))
         else:
