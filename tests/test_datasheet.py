@@ -64,6 +64,13 @@ def test_figure_table_range_row_missed_at_either_end():
     assert "| 5 | 19 | 19 |" in datasheet.figure_table(table, specs, ["code"], "a run").splitlines()[2]
 
 
+def test_figure_table_keeps_a_pipe_in_a_row_inside_its_cell():
+    specs = {"margin": {"name": "margin", "about": "Margin, |Vds| - |Vdsat|", "min": 100, "unit": "mV"}}
+    row = datasheet.figure_table([("margin", "tt", 392.0, "mV")], specs, ["margin"], "a run").splitlines()[2]
+    assert row.startswith("| Margin, \\|Vds\\| - \\|Vdsat\\| |")
+    assert len(row.replace("\\|", "").split("|")) == 11
+
+
 def test_figure_table_row_without_figure_says_so():
     text = datasheet.figure_table([("gain", "tt", 30.0, "dB")], SPECS, ["gain", "nf"], "a run")
     assert "not measured" in [line for line in text.splitlines() if line.startswith("| NF")][0]

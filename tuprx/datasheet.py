@@ -157,20 +157,21 @@ def figure_table(table, specs, order, run):
         found = spread(table, name)
         view = VIEWS.get(name, EXTRACTED)
         kind = " (stretch)" if spec.get("stretch") else (" (project)" if name in PROJECT_ROWS else "")
+        about = spec["about"].replace("|", "\\|")
         if found is None:
-            lines.append(f"| {spec['about']}{kind} | {limit_text(spec)} | | | | {spec.get('unit', '')} | | not measured | {view} |")
+            lines.append(f"| {about}{kind} | {limit_text(spec)} | | | | {spec.get('unit', '')} | | not measured | {view} |")
             continue
         (where_least, least), typical, (where_greatest, greatest) = found
         status = "met" if meets(spec, least) and meets(spec, greatest) else "missed"
         shown = (lambda value: "" if value is None else f"{value:g}") if spec.get("unit") == "code" else number
-        lines.append(f"| {spec['about']}{kind} | {limit_text(spec)} | {shown(least)} | {shown(typical)} | {shown(greatest)} "
+        lines.append(f"| {about}{kind} | {limit_text(spec)} | {shown(least)} | {shown(typical)} | {shown(greatest)} "
                      f"| {spec.get('unit', '')} | {where_least}, {where_greatest} | {status} | {view} |")
     lines.append("")
     lines.append(f"Run: {run}.")
     return "\n".join(lines)
 
 
-PROJECT_ROWS = ("trim_code_inside", "trim_code_inside_mismatch", "replica_stability")
+PROJECT_ROWS = ("trim_code_inside", "trim_code_inside_mismatch", "replica_stability", "ibcg_headroom")
 
 
 # PER CORNER
