@@ -109,3 +109,65 @@ A review of the first cut on transistors, by reading its netlists, benches and p
      - moderate
      - Found to be the receiver's largest noise source: the TIA sees the LNA's 142 ohm through the mixer, a noise gain of 35. The OTA was redesigned (output noise 125 to 40 nV/rtHz at tt), and the model carries the TIA's noise. The estimate itself is rebuilt with the rest of the model.
      - the model's IF noise; failure note on the TIA's output noise
+
+Review of the drawn core, the second-stage plan and the production trim
+-----------------------------------------------------------------------
+
+Two reviews by reading and hand analysis of the drawn core and of the plan for the second stage, and a third that ran the production trim on NF curves from a 32-code .noise sweep of the extracted core with seeded reading noise. Findings 26 to 28 concern the on-chip LO buffer, which moved to the third stage with the I/Q path: they are its starting requirements, and no test covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 21. Every via was drawn at its minimum size, one cut: the loads' vdd feed carried 1.7 mA a via2 cut, 3.5 times the kit's rating, and the o2 band 2.9 mA per um of met2.
+     - serious
+     - A cut-array option in the via procedure, and every DC path drawn for its current at code 31 and ff_hot with at most 0.25 mA a cut. The table of each path over 0.2 mA is counted in the GDS by ``make layout``, which stops on a path over its limit.
+     - ``doc/rf_core_dc_paths.md`` (worst 0.200 mA a cut, metal at 71% of its limit); DRC of ``signoff/rf_core.toml``
+   * - 22. C1 reached M2's left gate join through one via1 and the right join not at all: about 9 ohm in series with the gate, unseen by C-only extraction, worth an estimated 0.3 to 0.6 dB of NF.
+     - serious
+     - A met2 gate ring fed from C1 through via arrays reaches both joins of M2.
+     - ``layout/lna.tcl``; lna bench: ``nf_db`` at every corner
+   * - 23. R2's 1.74 mA went through one via1 at each end and a thin strap ending in one via2, about 20 ohm outside the replica, so the CG current ran about 5% low.
+     - serious
+     - R2 beside M1, via arrays at both ends, a 5.4 um met3 return to the rail.
+     - ``doc/rf_core_dc_paths.md``; lna bench at ss_hot
+   * - 24. M2's source reached the core's rail 90 um away through thin met3 verticals shared with R2's return, about 9% of gm2 in degeneration.
+     - moderate
+     - A vss band under M2 with via arrays, and a 14.5 um met4 strap straight down to the core's rail.
+     - ``doc/rf_core_dc_paths.md``; lna bench: ``nf_db``
+   * - 25. No guard ring round the LNA, one tap under the MIM field, and Cin's bottom plate on rfin.
+     - moderate
+     - A p+ ring round M1, M2 and the loads with its own vss ties, a p+ ring round the mixer, and taps under the MIM field in local interconnect only (a first cut in metal loaded rfin, failure note). Cin's bottom plate stays on rfin: turning it over gained under 0.1 dB of S11 (S11 attempt 3).
+     - LVS and DRC of ``signoff/rf_core.toml``; lna bench: ``s11_db``
+   * - 26. With enable low the LO buffer's final PMOS devices hold vdd across them and leak 1.7 to 3.7 uA at ff_hot.
+     - serious
+     - Third stage: the buffer on its own rail behind a long-channel PMOS header, with its gate lines held low.
+     - none yet (third stage)
+   * - 27. A cross-coupled gap generator leaves the switch gates at 1.51 V peak at ss_cold, and the commutation's first harmonic falls by about 8 dB unseen by the model's held-LO runs.
+     - serious
+     - Third stage: a fixed-delay gap ahead of matched drivers sized for ss, rows on dead time and both-on time, the commutation factor from a switching block run.
+     - none yet (third stage)
+   * - 28. Halving the switches to save buffer power adds about 0.07 dB of NF at the ff_hot low-supply crossing.
+     - serious
+     - Third stage: the switch width chosen against the NF at that crossing, kept as a row.
+     - none yet (third stage)
+   * - 29. 17.58 mW at tt leaves no room for an LO buffer of about 1.7 mW under the 19 mW row.
+     - serious
+     - The OTA's output stage made class AB at half its current, its PMOS gates driven from the first stage through a capacitor: the OTA draws 1.45 mA at tt, from 1.93 mA, and power at the trimmed code is 17.2 mW at tt, from 18.1 mW, at no cost in NF. The buffer is budgeted at its own figure in the third stage; the 17 mW aim is missed by 0.2 mW after three attempts.
+     - receiver bench: ``power_mw`` at tt; lna bench: ``nf_db`` and ``rx_dsb_nf_db``; the attempts at the power aim
+   * - 30. The configurations ran one after another, each behind its longest serial chain, so a drawn top would take CI to 38 to 40 minutes.
+     - serious
+     - The configurations run side by side in ``.ci/run``; the long transient stays in the models configuration.
+     - wall time of the whole CI run
+   * - 31. A level shift of the Vb1 replica's gate cannot free the ibcg output at ss, because M1's gate needs Vb1 23 mV under vdd there and the pull-up that lifts it back has almost nothing across it.
+     - moderate
+     - M1, M5 and M11 each in its own p-well with the body on its source, M1 at 16 fingers of M5 (1.41 mA at tt over the same sink, so a lower sink drop), and the PMOS mirror at half its density. The ibcg output has at least 133 mV past its Vdsat, and the best code by .noise is inside the DAC range at every corner; the DAC range was widened too (a 5-unit diode, a 23-unit base).
+     - lna bench: ``ibcg_sat_margin_mv``, project row ``ibcg_headroom``; trim bench: rows ``trim_code_inside`` and ``trim_code_inside_mismatch``; lna bench: ``s11_db`` at ff_cold
+   * - 32. The trim refused a die unless its readings fell strictly then rose, which readings that repeat to a few hundredths of a dB break on most dies (49 to 97%).
+     - serious
+     - The tester's repeatability is stated (0.05 dB of NF, one sigma). The procedure fits the nearest curve that falls then rises to the codes it reads, takes every decision on the fit, and refuses readings too far from any such curve for that repeatability. Every bench reads the model through a seeded tester draw of that repeatability.
+     - unit tests of 300 seeded draws a curve (section "trim under tester noise" of the test run); trim bench: ``nf_loss_db`` at every corner and in the mismatch run
