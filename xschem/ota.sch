@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l53 lab=sp}
 C {lab_pin.sym} 20 330 0 1 {name=l54 lab=outp}
 C {lab_pin.sym} 20 300 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l56 lab=pg1}
-T {push-pull source, 0.22 mA: gate on pg, driven from x through Cq} -60 370 0 0 0.2 0.2 {}
+T {push-pull source, 0.2 mA: gate on pg, driven from x through Cq} -60 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M12 L=0.25 W=30.7 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
