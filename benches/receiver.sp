@@ -22,7 +22,12 @@ rlop lop_source lop 50
 rlon lon_source lon 50
 
 * ENABLE
-ven en_source 0 pulse(0 {vdd} 50n 100p 100p 2u 4u)
+* en rises at 50 ns, then falls at 1.0 us for en_off and rises again, as a
+* duty-cycled SoC may toggle it.
+.param en_fall=1u
+.param en_off=100n
+ven en_source 0 pwl(0 0 50n 0 50.1n {vdd} {en_fall} {vdd} {en_fall + 100p} 0
++ {en_fall + en_off} 0 {en_fall + en_off + 100p} {vdd})
 ren en_source en 1k
 
 * MACRO
@@ -32,7 +37,7 @@ x1 vdd 0 rfin lop lon ifp ifn en trim0 trim1 trim2 trim3 trim4 iref tuprx
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 1u 0 10p
+tran 5p 2.05u 0 10p
 echo "die_delvto $&@m.x1.xbias.xmref.msky130_fd_pr__nfet_01v8[delvto]" > bench_die.txt
 wrdata receiver.txt v(rfin) v(ifp) v(ifn) v(en) i(vsupply)
 .endc

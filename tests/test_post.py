@@ -262,16 +262,21 @@ def test_trim_short_sweep_fails(tmp_path, corner):
 TWO_TONE = {"model_tia_two_tone.sp": {"tia_tone": 50e-6}}
 
 
-def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0):
-    t = np.arange(0, 1.0e-6 + 2.5e-12, 5e-12)
-    edge = 50e-9
-    after = np.clip(t - edge, 0, None)
-    on = (t > edge) * (1 - np.exp(-after / tau))
+def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0, second_tau=None, fall=1.0e-6, off=100e-9):
+    """The bench's transient: en rises at 50 ns, falls at fall and rises again off later.
+
+    The macro is off at once when en falls; each wake-up settles with its own time constant."""
+    t = np.arange(0, 2.05e-6 + 2.5e-12, 5e-12)
+    edge, second_edge = 50e-9, fall + off
+    first = (t > edge) * (t < fall) * (1 - np.exp(-np.clip(t - edge, 0, None) / tau))
+    second = (t > second_edge) * (1 - np.exp(-np.clip(t - second_edge, 0, None) / (second_tau or tau)))
+    on = first + second
     supply = idle + (active - idle) * on + 0.5e-3 * on * np.sin(2 * np.pi * 990e6 * t)
     rf = 1e-3 * np.sin(2 * np.pi * 1e9 * t) + leakage * np.cos(2 * np.pi * 1.98e9 * t)
     difference = (1e-3 * 10 ** (gain_db / 20) * np.sin(2 * np.pi * 10e6 * t) + ripple * np.sin(2 * np.pi * 990e6 * t)) * on
     common = 0.45 * on
-    en = 1.8 * np.clip((t - edge) / 100e-12 + 0.5, 0, 1)
+    en = 1.8 * (np.clip((t - edge) / 100e-12 + 0.5, 0, 1) - np.clip((t - fall) / 100e-12 + 0.5, 0, 1)
+                + np.clip((t - second_edge) / 100e-12 + 0.5, 0, 1))
     write_table(folder / "receiver.txt",
                 ["time", "v(rfin)", "v(ifp)", "v(ifn)", "v(en)", "i(vsupply)"],
                 [t, rf, common + difference / 2, common - difference / 2, en, -supply])
@@ -280,13 +285,15 @@ def receiver_case(folder, gain_db, idle, active, tau, ripple=0.0, leakage=0.0):
 def test_receiver_figures(tmp_path, corner, two_tone_runs):
     two_tone_runs(tmp_path)
     # 10 mV of LO on the IF; 1 mV of second harmonic at the port is 10 log(1e-8 / 1e-3) = -50 dBm.
-    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, ripple=10e-3, leakage=1e-3)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, ripple=10e-3, leakage=1e-3, second_tau=60e-9)
     figures = post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.05)
     assert figures["pd_current_ua"] == pytest.approx(0.8, rel=0.01)
     assert figures["power_mw"] == pytest.approx(1.8 * 7.5, rel=0.01)
     # Common mode 0.45 V to within 5 mV takes ln(90) time constants.
     assert figures["wakeup_ns"] == pytest.approx(20 * math.log(90), abs=2)
+    assert figures["wakeup_short_power_down_ns"] == pytest.approx(60 * math.log(90), abs=2)
+    assert figures["short_power_down_ns"] == pytest.approx(100, abs=0.1)
     assert figures["model_gain_db"] == 29.5
     assert figures["model_error_db"] == pytest.approx(0.5, abs=0.05)
     assert figures["lo_ripple_mv"] == pytest.approx(10.0, rel=0.01)
@@ -311,6 +318,35 @@ def test_receiver_model_error_is_absolute(tmp_path, corner, two_tone_runs):
     two_tone_runs(tmp_path)
     receiver_case(tmp_path, 29.0, 0.8e-6, 7.5e-3, 20e-9)
     assert post.receiver(str(tmp_path), Model(), 21, TWO_TONE)["model_error_db"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_receiver_wakeups_in_both_orders(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 60e-9, second_tau=20e-9)
+    figures = post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
+    assert figures["wakeup_ns"] == pytest.approx(60 * math.log(90), abs=2)
+    assert figures["wakeup_short_power_down_ns"] == pytest.approx(20 * math.log(90), abs=2)
+
+
+def test_receiver_without_second_edge_fails(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, fall=2.1e-6)
+    with pytest.raises(DataError, match="falling crossing"):
+        post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
+
+
+def test_receiver_fall_inside_final_window_fails(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, fall=0.95e-6)
+    with pytest.raises(DataError, match="inside the first reception"):
+        post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
+
+
+def test_receiver_second_wakeup_not_settled_fails(tmp_path, corner, two_tone_runs):
+    two_tone_runs(tmp_path)
+    receiver_case(tmp_path, 30.0, 0.8e-6, 7.5e-3, 20e-9, second_tau=1e-6)
+    with pytest.raises(DataError, match="not settled"):
+        post.receiver(str(tmp_path), Model(), 21, TWO_TONE)
 
 
 def test_receiver_missing_supply_column_fails(tmp_path, corner):

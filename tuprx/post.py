@@ -104,6 +104,9 @@ EDGE_AFTER = 40e-9
 IDLE_START, IDLE_STOP = 10e-9, 49e-9
 FINAL_START, FINAL_STOP = 0.7e-6, 1.0e-6
 LAST_IF_CYCLE = 0.9e-6
+# en then falls at 1.0 us for 100 ns and rises again. The second wake-up's
+# final values come from the last IF cycle of the run, as the first's do.
+SECOND_LAST_IF_CYCLE, SECOND_STOP = 1.95e-6, 2.05e-6
 
 
 def corner(name, convert=float):
@@ -142,11 +145,17 @@ def receiver(folder, model, code, parameters):
     common_mode = (ifp + ifn) / 2
     vdd = corner("VDD")
 
-    edge = measure.crossing(time, column(table, "v(en)", path), vdd / 2, rising=True, after=EDGE_AFTER)
+    enable = column(table, "v(en)", path)
+    edge = measure.crossing(time, enable, vdd / 2, rising=True, after=EDGE_AFTER)
+    fall = measure.crossing(time, enable, vdd / 2, rising=False, after=edge)
+    second_edge = measure.crossing(time, enable, vdd / 2, rising=True, after=fall)
+    if fall < FINAL_STOP:
+        raise DataError(f"en falls at {fall * 1e9:.1f} ns, inside the first reception's final window")
     period = 1 / LO_HZ
     idle = np.mean(measure.cycle_average(time, supply, period, IDLE_START, IDLE_STOP)[1])
     active = np.mean(measure.cycle_average(time, supply, period, FINAL_START, FINAL_STOP)[1])
     wakeup = measure.wakeup_time(time, supply, common_mode, edge, period, LAST_IF_CYCLE, FINAL_STOP)
+    second_wakeup = measure.wakeup_time(time, supply, common_mode, second_edge, period, SECOND_LAST_IF_CYCLE, SECOND_STOP)
     if_amplitude = measure.fit_sine(time, difference, IF_HZ, FINAL_START, FINAL_STOP)
     rf_amplitude = measure.fit_sine(time, rfin, 1e9, FINAL_START, FINAL_STOP)
     gain_db = 20 * math.log10(if_amplitude / rf_amplitude)
@@ -162,6 +171,8 @@ def receiver(folder, model, code, parameters):
     return {
         "pd_current_ua": idle * 1e6,
         "wakeup_ns": wakeup * 1e9,
+        "wakeup_short_power_down_ns": second_wakeup * 1e9,
+        "short_power_down_ns": (second_edge - fall) * 1e9,
         "gain_db": gain_db,
         "power_mw": vdd * active * 1e3,
         "if_amplitude_mv": if_amplitude * 1e3,

@@ -105,7 +105,7 @@ Each bench is a command (`python3 -m tuprx.bench BENCH`) that runs at every corn
 
 | Bench | Deck | What it runs | Figures |
 |---|---|---|---|
-| receiver | `benches/receiver.sp`, `benches/model_front.sp`, `benches/model_tia_two_tone.sp` | 1.0 us transient of the whole macro, en rising at 50 ns, a -50 dBm tone at 1 GHz; then the model's two-tone block runs at the picked code | `pd_current_ua`, `wakeup_ns`, `gain_db`, `power_mw`, `model_gain_db`, `model_error_db`, `lo_ripple_mv`, `lo2_at_rfin_dbm`; from the model `model_gain_1mhz_db` (and 5, 20, 50 MHz), `iip3_dbm`, `front_iip3_dbm`, `tia_iip3_dbm` |
+| receiver | `benches/receiver.sp`, `benches/model_front.sp`, `benches/model_tia_two_tone.sp` | 2.05 us transient of the whole macro with a -50 dBm tone at 1 GHz, en rising at 50 ns, falling at 1.0 us and rising again 100 ns later; then the model's two-tone block runs at the picked code | `pd_current_ua`, `wakeup_ns`, `wakeup_short_power_down_ns` (from the second rising edge), `gain_db`, `power_mw`, `model_gain_db`, `model_error_db`, `lo_ripple_mv`, `lo2_at_rfin_dbm`; from the model `model_gain_1mhz_db` (and 5, 20, 50 MHz), `iip3_dbm`, `front_iip3_dbm`, `tia_iip3_dbm` |
 | lna | `benches/lna.sp`, `benches/replica_loop.sp` | .noise at 1 GHz and S11 from 0.5 to 1.5 GHz, LO held; the CS replica loop opened at M6's gate in the LNA's schematic | `nf_db`, `s11_db` (1 GHz), `rx_dsb_nf_db` (an estimate), `model_nf_db`, the noise shares `share_*_pct`, `replica_modulus_margin`, `m3_sat_margin`, `m4_sat_margin` |
 | trim | `benches/trim.sp` | .noise at 1 GHz at all 32 codes | `code` (picked), `codes_visited`, `best_code`, `nf_best_db`, `nf_loss_db`, `model_nf_error_db`, NF at codes 0 and 31 |
 | tia_loop | `benches/tia_loop.sp` | differential and common-mode loop gain of the TIA by double injection, and its input impedance, LO held | `pm_deg`, `cm_pm_deg`, `zin_10mhz_ohm`, `model_gain_db` |
