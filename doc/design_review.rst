@@ -171,3 +171,7 @@ Two reviews by reading and hand analysis of the drawn core and of the plan for t
      - serious
      - The tester's repeatability is stated (0.05 dB of NF, one sigma). The procedure fits the nearest curve that falls then rises to the codes it reads, takes every decision on the fit, and refuses readings too far from any such curve for that repeatability. Every bench reads the model through a seeded tester draw of that repeatability.
      - unit tests of 300 seeded draws a curve (section "trim under tester noise" of the test run); trim bench: ``nf_loss_db`` at every corner and in the mismatch run
+   * - 33. Ct empties only through Rt, so after 100 ns with en low the settle window does not fire and wake-up takes 619 ns at tt.
+     - serious
+     - M41 empties Ct in power-down.
+     - receiver bench: ``wakeup_short_power_down_ns``, project row ``wakeup_short_power_down``

@@ -171,7 +171,8 @@ def figure_table(table, specs, order, run):
     return "\n".join(lines)
 
 
-PROJECT_ROWS = ("trim_code_inside", "trim_code_inside_mismatch", "replica_stability", "ibcg_headroom")
+PROJECT_ROWS = ("trim_code_inside", "trim_code_inside_mismatch", "replica_stability", "ibcg_headroom",
+                "wakeup_short_power_down")
 
 
 # PER CORNER
@@ -207,6 +208,7 @@ CORNER_FIGURES = [
     ("S11 at 1 GHz", "lna", "s11_db", "dB"),
     ("Power", "receiver", "power_mw", "mW"),
     ("Wake-up", "receiver", "wakeup_ns", "ns"),
+    ("Wake-up after 100 ns with en low", "receiver", "wakeup_short_power_down_ns", "ns"),
     ("Supply current, en low", "receiver", "pd_current_ua", "uA"),
     ("LO fundamental on the IF", "receiver", "lo_ripple_mv", "mV"),
     ("Second LO harmonic at the antenna port", "receiver", "lo2_at_rfin_dbm", "dBm"),
@@ -376,21 +378,32 @@ def plots(folder):
     pyplot.close(figure_)
 
     # WAKE-UP
+    # Both wake-ups from their own en edge: from power-down, and after en was
+    # low for 100 ns.
     path = receiver_tt / "receiver.txt"
     table = read_table(path)
     time = column(table, "time", path)
-    ends, supply = measure.cycle_average(time, -column(table, "i(vsupply)", path), 1 / model.LO_HZ, 0.0, 0.6e-6)
+    enable = column(table, "v(en)", path)
+    level = float(corners["tt"]["vdd"]) / 2
+    first = measure.crossing(time, enable, level, rising=True, after=post.EDGE_AFTER)
+    fall = measure.crossing(time, enable, level, rising=False, after=first)
+    second = measure.crossing(time, enable, level, rising=True, after=fall)
+    supply = -column(table, "i(vsupply)", path)
     common = (column(table, "v(ifp)", path) + column(table, "v(ifn)", path)) / 2
-    _, common_mode = measure.cycle_average(time, common, 1 / model.LO_HZ, 0.0, 0.6e-6)
     figure_, axes = pyplot.subplots(**style)
-    axes.plot(np.asarray(ends) * 1e9, np.asarray(supply) * 1e3, label="supply current, LO cycle mean")
-    axes.set_xlabel("time (ns); en rises at 50 ns")
-    axes.set_ylabel("supply current (mA)")
     other = axes.twinx()
-    other.plot(np.asarray(ends) * 1e9, common_mode, color="tab:orange", label="IF common mode")
+    for edge, dash, label in ((first, "-", "from power-down"), (second, "--", "after 100 ns with en low")):
+        ends, current = measure.cycle_average(time, supply, 1 / model.LO_HZ, edge - 40e-9, edge + 0.55e-6)
+        _, common_mode = measure.cycle_average(time, common, 1 / model.LO_HZ, edge - 40e-9, edge + 0.55e-6)
+        axes.plot((np.asarray(ends) - edge) * 1e9, np.asarray(current) * 1e3, dash, color="tab:blue",
+                  label=f"supply current, {label}")
+        other.plot((np.asarray(ends) - edge) * 1e9, common_mode, dash, color="tab:orange", label=f"IF common mode, {label}")
+    axes.set_xlabel("time from the en edge (ns)")
+    axes.set_ylabel("supply current, LO cycle mean (mA)")
     other.set_ylabel("IF common mode (V)")
-    axes.set_title(f"Wake-up at tt: {figure(receiver_tt, 'wakeup_ns'):.0f} ns, extracted core")
-    figure_.legend(loc="lower right", bbox_to_anchor=(0.88, 0.2))
+    axes.set_title(f"Wake-up at tt, extracted core: {figure(receiver_tt, 'wakeup_ns'):.0f} ns, "
+                   f"{figure(receiver_tt, 'wakeup_short_power_down_ns'):.0f} ns after 100 ns off", fontsize=10)
+    figure_.legend(loc="lower right", bbox_to_anchor=(0.88, 0.2), fontsize=7)
     axes.grid(True, alpha=0.3)
     figure_.tight_layout()
     figure_.savefig(folder / "wakeup.png")

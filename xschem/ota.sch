@@ -368,7 +368,7 @@ C {lab_pin.sym} 2400 1770 0 1 {name=l1017 lab=sd2}
 C {lab_pin.sym} 2400 1830 0 1 {name=l1018 lab=sd}
 C {lab_pin.sym} 2380 1800 0 0 {name=l1019 lab=vss}
 T {WAKE-UP} 0 2040 0 0 0.3 0.3 {}
-T {In power-down pg and x sit at vss, so Cq holds no charge. For about 150 ns after enable rises, settle holds pg on ibias, so Cq takes its charge at once and not through Rq.} 700 2050 0 0 0.25 0.25 {}
+T {In power-down pg and x sit at vss, so Cq holds no charge, and M41 empties Ct in about 2 ns, which re-arms the window after any power-down. For about 150 ns after enable rises, settle holds pg on ibias, so Cq takes its charge at once and not through Rq.} 700 2050 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -446,3 +446,12 @@ C {lab_pin.sym} 3620 2230 0 1 {name=l1054 lab=vss}
 C {lab_pin.sym} 3620 2200 0 1 {name=l1055 lab=vss}
 C {lab_pin.sym} 3580 2200 0 0 {name=l1056 lab=disable}
 T {settle to vss: the inverter has no supply in power-down} 3540 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 2200 0 0 {name=M41 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 2170 0 1 {name=l1057 lab=slow}
+C {lab_pin.sym} 4020 2230 0 1 {name=l1058 lab=vss}
+C {lab_pin.sym} 4020 2200 0 1 {name=l1059 lab=vss}
+C {lab_pin.sym} 3980 2200 0 0 {name=l1060 lab=disable}
+T {Ct to vss: Rt alone takes 200 ns to empty it} 3940 2270 0 0 0.2 0.2 {}

@@ -12,15 +12,15 @@ Besides the five signed-off corners, we ran each block's shortest bench once at 
 
 ## Results
 
-Extracted core, OTA and bias from their schematics, at the trimmed code, from the command of `make crossings` with `-j 4` on the circuits of this version (the OTA with its push-pull output stage), run beside `make compare` (about 55 minutes of wall time on 8 cores).
+Extracted core, OTA and bias from their schematics, at the trimmed code, from the command of `make crossings` on the circuits of this version (the OTA whose settle window re-arms in power-down), run alone (27 minutes of wall time on 8 cores). The wake-up after 100 ns with en low is the receiver bench's second wake-up.
 
-| Crossing | code | nf_db | s11_db | m3, m4 margin | best code | gain_db | model error | wakeup_ns | pd_current_ua | pm, cm_pm (deg) | IIP3 (dBm, model) | ibcg margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low_supply | 15 | 5.33 | -10.02 | 2.93, 1.81 | 18 | 31.9 | 0.12 | 179 | 0.95 | 70.4, 76.2 | -8.1 | 314 |
-| ss_cold_passives_low | 7 | 3.73 | -10.57 | 1.94, 1.73 | 7 | 33.6 | 0.27 | 293 | 0.58 | 70.6, 72.7 | -10.4 | 254 |
-| ss_hot_passives_low | 20 | 5.16 | -10.12 | 2.34, 1.56 | 25 | 32.3 | 0.30 | 256 | 0.96 | 67.7, 75.5 | -9.2 | 242 |
-| ff_cold_passives_high | 6 | 3.36 | -10.07 | 4.18, 2.95 | 5 | 36.0 | 0.35 | 144 | 0.79 | 77.7, 82.6 | -9.6 | 547 |
-| ff_hot_passives_high | 18 | 4.71 | -9.87 | 4.30, 2.06 | 17 | 33.5 | 0.20 | 123 | 1.61 | 80.4, 81.3 | -9.0 | 524 |
+| Crossing | code | nf_db | s11_db | m3, m4 margin | best code | gain_db | model error | wakeup_ns | wake-up after 100 ns off (ns) | pd_current_ua | pm, cm_pm (deg) | IIP3 (dBm, model) | ibcg margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low_supply | 15 | 5.33 | -10.02 | 2.93, 1.81 | 18 | 31.9 | 0.12 | 179 | 177 | 0.95 | 70.4, 76.2 | -8.1 | 314 |
+| ss_cold_passives_low | 7 | 3.73 | -10.57 | 1.94, 1.73 | 7 | 33.6 | 0.27 | 285 | 267 | 0.58 | 70.6, 72.7 | -10.4 | 254 |
+| ss_hot_passives_low | 20 | 5.16 | -10.12 | 2.34, 1.56 | 25 | 32.3 | 0.30 | 251 | 234 | 0.96 | 67.7, 75.5 | -9.2 | 242 |
+| ff_cold_passives_high | 6 | 3.36 | -10.07 | 4.18, 2.95 | 5 | 36.0 | 0.35 | 144 | 144 | 0.79 | 77.7, 82.6 | -9.6 | 547 |
+| ff_hot_passives_high | 18 | 4.71 | -9.87 | 4.30, 2.06 | 17 | 33.5 | 0.20 | 123 | 124 | 1.61 | 80.4, 81.3 | -9.0 | 524 |
 
 Every row holds at the crossings, and the NF at the trimmed code is within 0.01 dB of the best code's. Power is specified at tt alone, so the 17.6 and 22.7 mW at the two ff crossings with 1.98 V are not held to the 19 mW row; signoff reports that row missed at ff_hot_passives_high for that reason alone. IIP3, a stretch row, is missed at every crossing (-8.1 to -10.4 dBm).
 
