@@ -383,11 +383,7 @@ def plots(folder):
     path = receiver_tt / "receiver.txt"
     table = read_table(path)
     time = column(table, "time", path)
-    enable = column(table, "v(en)", path)
-    level = float(corners["tt"]["vdd"]) / 2
-    first = measure.crossing(time, enable, level, rising=True, after=post.EDGE_AFTER)
-    fall = measure.crossing(time, enable, level, rising=False, after=first)
-    second = measure.crossing(time, enable, level, rising=True, after=fall)
+    first, _, second = post.enable_edges(time, column(table, "v(en)", path), float(corners["tt"]["vdd"]))
     supply = -column(table, "i(vsupply)", path)
     common = (column(table, "v(ifp)", path) + column(table, "v(ifn)", path)) / 2
     figure_, axes = pyplot.subplots(**style)

@@ -116,6 +116,14 @@ def corner(name, convert=float):
     return convert(value)
 
 
+def enable_edges(time, enable, vdd):
+    """en's first rising edge, its fall and its second rising edge, at vdd/2."""
+    edge = measure.crossing(time, enable, vdd / 2, rising=True, after=EDGE_AFTER)
+    fall = measure.crossing(time, enable, vdd / 2, rising=False, after=edge)
+    second_edge = measure.crossing(time, enable, vdd / 2, rising=True, after=fall)
+    return edge, fall, second_edge
+
+
 def port_dbm(amplitude):
     """Power of a sine of this amplitude at the 50 ohm antenna port, in dBm."""
     return 10 * math.log10(amplitude**2 / (2 * SOURCE_OHMS) / 1e-3)
@@ -145,10 +153,7 @@ def receiver(folder, model, code, parameters):
     common_mode = (ifp + ifn) / 2
     vdd = corner("VDD")
 
-    enable = column(table, "v(en)", path)
-    edge = measure.crossing(time, enable, vdd / 2, rising=True, after=EDGE_AFTER)
-    fall = measure.crossing(time, enable, vdd / 2, rising=False, after=edge)
-    second_edge = measure.crossing(time, enable, vdd / 2, rising=True, after=fall)
+    edge, fall, second_edge = enable_edges(time, column(table, "v(en)", path), vdd)
     if fall < FINAL_STOP:
         raise DataError(f"en falls at {fall * 1e9:.1f} ns, inside the first reception's final window")
     period = 1 / LO_HZ
